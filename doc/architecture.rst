@@ -1,0 +1,96 @@
+Architecture
+============
+
+Baobab-Guard is the protected analog input of a wearable ECG and bioimpedance chip on SKY130. Four electrode pads each have a ground-referenced dual-direction clamp, a series resistor and a secondary clamp, and a 4:1 transmission-gate mux routes one of them to the front end. Every device on the signal path is a 5 V device (g5v0d10v5). VDD is 3.0 V to 3.6 V, the select logic runs on VCCD (1.6 V to 1.95 V) and the junction temperature is 0 C to 85 C. No junction on a pad or a mux input leads to VDD, and none is forward biased within the signal range, so an unpowered chip does not load the electrodes.
+
+::
+
+   electrode                    bg_clamp (one per pad)                           bg_switch              front end
+   10 kOhm -- PAD --+----------------- RS 1 kOhm -----------------+-- MUXIN -- TG --+-- AOUT -- 5 pF
+                    |                                             |                 |  (shared by 4)
+            primary MA/MB, p-well X                      secondary MC/MD, p-well Y  |  VWELL = max(VDD, MUXIN, AOUT)
+            stacks TP/TN, blocking KA/KB                 CcC/CcD, RGC/RGD 1 MOhm    |  VG    = max(VDD, MUXIN, AOUT), gate rail
+            CcA/CcB 2.5 pF, RGA/RGB 100 kOhm             bleed RY                   |  PWELL switched, NMOS isolated
+            bleed RX                                                                |
+   VSS -------------+---------------------------------------------+--- EN, ENB -- bg_lshift -- SEL -- bg_select (VCCD)
+
+Blocks
+------
+
+The leaf cells are xschem schematics, the two levels above them are hand-written SPICE, and the select logic is SystemVerilog.
+
+============ ============================ ============================================================
+Block        Ports                        Contents
+============ ============================ ============================================================
+bg_clamp     PAD MUXIN VSS                Primary pair with triggers, coupling capacitors, gate
+                                          resistors and bleed, RS, secondary pair
+bg_switch    MUXIN AOUT EN ENB VDD VSS    Transmission gate with an isolated NMOS, well and gate-rail
+                                          selection, gate drivers
+bg_lshift    IN OUT OUTB VCCD VDD VSS     VCCD to VDD level shifter, off while VCCD is absent
+bg_channel   PAD AOUT SEL VCCD VDD VSS    One electrode: bg_clamp, bg_lshift, bg_switch
+baobab_guard PAD0..PAD3 AOUT SEL0..SEL3   Four bg_channel instances on one AOUT
+             VCCD VDD VSS
+bg_select    clk rst_n en ch[1:0] sel     Registered one-hot decode with one all-off cycle between
+                                          channels
+============ ============================ ============================================================
+
+Clamp
+-----
+
+The primary clamp is a back-to-back pair of nfet_g5v0d10v5. MA connects PAD to the common node X and MB connects VSS to X, each 3600 um as 72 instances of one 50 um finger at L 0.5 um, so that the body resistance of each finger is that of the drawn device. Both sit in one isolated p-well that is X itself, inside a deep n-well tied to VSS. A res_high_po bleed RX of 200 kOhm holds X at VSS in normal operation. Each gate (GA, GB) is held at X by a 100 kOhm res_high_po gate resistor.
+
+The DC trigger is a stack of three diode-connected nfet_g5v0d10v5 (100/1 um, bodies in X) from PAD towards GA, followed by a blocking device KA whose gate is on the stack side, and its mirror from VSS towards GB. Once the stack current through the gate resistor reaches the threshold of MA, the pair conducts. This sets the knee that the trigger bench measures, which must lie between 5.0 V and 7.5 V in each polarity. The pulse trigger is a MIM capacitor CcA of 2.5 pF from PAD to GA, and its mirror CcB from VSS to GB. A 1 ns edge lifts the gate through CcA, and the gate resistor with CcA and the gate capacitance holds it for about 0.8 us, which covers the 100 ns pulse. A 10 kHz tone of 1 V amplitude moves GA by about 16 mV.
+
+Under a positive stress MA conducts from PAD to X and the current returns to VSS through the body diode of MB, the p-well junction and the channel of MB. Under a negative stress X falls with PAD through the body diode of MA, CcB holds GB near VSS, and MB conducts from VSS to X.
+
+RS is a res_high_po of about 1 kOhm, 5.73 um wide. The secondary clamp behind it is a back-to-back pair MC (MUXIN to Y) and MD (VSS to Y), 100 um each, in its own p-well Y with a 200 kOhm bleed. It has no DC trigger. MIM capacitors of 0.5 pF from MUXIN to GC and from VSS to GD turn it on during a fast edge, and 1 MOhm gate resistors hold it through the pulse.
+
+Mux
+---
+
+Each bg_switch is a transmission gate of an 80 um pfet_g5v0d10v5 and a 40 um nfet_g5v0d10v5 at L 0.5 um. The PMOS n-well VWELL follows the highest of VDD, MUXIN and AOUT through three selector branches, each two PMOS in series: from VDD gated by MUXIN and AOUT, from MUXIN gated by VDD and AOUT, and from AOUT gated by VDD and MUXIN. A branch conducts only when its own node is the highest, so with VDD at 0 V a high pad lifts its own well but never reaches AOUT or the other channels.
+
+When AOUT is within a threshold of VDD, every branch is subthreshold and the well junctions pull VWELL a few hundred millivolts below AOUT. The gate of a deselected transmission-gate PMOS therefore does not hang on VWELL. It is pulled up from a separate gate rail VG in its own n-well, with its own three-branch selector and diode-connected PMOS from AOUT and from MUXIN that hold it within about 0.1 V of the higher of them.
+
+The NMOS sits in its own p-well PWELL inside a deep n-well tied to VWELL. PWELL is tied to MUXIN while the channel is on, which removes the body effect from the on-resistance, and to the lower of VSS and MUXIN while it is off. The NMOS gate driver has PWELL as its low rail, so an unpowered or deselected switch stays off whatever the pad does.
+
+bg_lshift shifts each select bit from VCCD to VDD with a cross-coupled latch of 5 V devices, driven from two inverters on VCCD. A detector pulls the latch to the off state while VCCD is absent, with VDD up or not. OUT and OUTB are both taken from one latch node, so that deselect is the fastest edge. bg_select registers the channel address, decodes it one-hot and inserts one clock cycle with every channel off whenever the channel changes.
+
+Budgets
+-------
+
+============================= ============================ =====================================
+Item                          First cut                    Budget
+============================= ============================ =====================================
+MA, MB                        72 x 50 um, L 0.5 um         0.28 mA/um at 1 A
+Trigger knee at 1 mA          about 6.5 V at tt            5.0 V to 7.5 V at every corner
+Pad at +1 A and -1 A          from 0 V, 2.5 V and 3.6 V    at most 10.5 V
+Secondary                     MC, MD 100 um, 0.5 pF        MUXIN at most 6.5 V
+Leakage at 3.6 V, 85 C        switch and drivers 25 nA     50 nA in all
+SFDR, 1 V amplitude           harmonic at most 100 uV      80 dB
+Switch on-resistance          66 to 174 Ohm at ss_cold     at most 200 Ohm over 0.5 V to 2.5 V
+Static current, tt            level shifters and logic     1 uA
+============================= ============================ =====================================
+
+Benches
+-------
+
+Every bench is a plain ngspice deck on the whole baobab_guard unless the table says otherwise. Pads are driven through 10 kOhm, AOUT is loaded by a 5 pF kit MIM, and the select pins are driven by sky130_fd_sc_hd__buf_2 cells on VCCD.
+
+========= ========================================= ===============================================
+Bench     Stimulus                                  Figures
+========= ========================================= ===============================================
+stress    1.5 kV through 1.5 kOhm, 100 ns, 1 ns     pad_peak_v, mux_peak_v, oxide_peak_v and the
+          edges, both polarities, powered and       peak voltages and current per um of each device
+          unpowered, channel selected and not,
+          pad resting at 0 V, 2.5 V and 3.6 V
+trigger   bg_clamp with bg_switch, DC sweep         v_1ma_v (each polarity), match_v, current at
+          through 100 Ohm to +9 V and -9 V          3.6 V
+leakage   DC sweep of PAD0 0 V to 3.6 V at 85 C,    pad_leak_na, current into the other pads
+          selected, deselected and unpowered
+sfdr      2 Vpp 10 kHz at 1.5 V, one settling and   sfdr_db
+          eight recorded periods
+idle      power-up, select, settle                  supply_na
+channel   bg_select in d_cosim, both power-up       select_error_v
+          orders, each channel in turn
+========= ========================================= ===============================================

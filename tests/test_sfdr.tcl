@@ -1,0 +1,199 @@
+# SFDR script tests
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+set script [file join $root scripts sfdr.tcl]
+set cases [file join $root tests cases]
+set work [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] sfdr_test_[pid]]
+file mkdir $work
+
+set pi [expr {acos(-1.0)}]
+
+# Write a record as wrdata does, with the end point of the last period
+proc write_record {path args} {
+    global pi
+    set settings [dict merge {
+        count 1024 cycles 8 frequency 10e3 start 100e-6 offset 1.5 tone 1.0 tone_bin 8
+        spurs {} format "%.15e %.15e" endpoint 1
+    } $args]
+    dict with settings {}
+    set step [expr {double($cycles) / $frequency / $count}]
+    set last [expr {$endpoint ? $count : $count - 1}]
+    set channel [open $path w]
+    for {set index 0} {$index <= $last} {incr index} {
+        set phase [expr {2.0 * $pi * $index / $count}]
+        set value [expr {$offset + $tone * sin($tone_bin * $phase)}]
+        foreach {bin amplitude} $spurs {
+            set value [expr {$value + $amplitude * cos($bin * $phase + 0.3)}]
+        }
+        puts $channel [format $format [expr {$start + $index * $step}] $value]
+    }
+    close $channel
+    return $path
+}
+
+# Run the script and return its exit status, output and error text
+proc run_script {args} {
+    global script
+    set status 0
+    if {[catch {exec tclsh $script {*}$args} output options]} {
+        set status 1
+        if {[lindex [dict get $options -errorcode] 0] eq "CHILDSTATUS"} {
+            set status [lindex [dict get $options -errorcode] 2]
+        }
+    }
+    return [list $status $output]
+}
+
+proc figure {output} {
+    if {[regexp -line {^sfdr_db = (\S+)$} $output -> value]} {
+        return $value
+    }
+    return ""
+}
+
+proc report {name ok {detail ""}} {
+    if {$ok} {
+        puts "pass $name"
+    } else {
+        puts "fail $name: $detail"
+    }
+    flush stdout
+}
+
+# Check a figure against its known value
+proc expect_figure {name expected args} {
+    lassign [run_script {*}$args] status output
+    set value [figure $output]
+    if {$status != 0 || $value eq ""} {
+        report $name 0 "exit $status, no figure: $output"
+    } elseif {abs($value - $expected) > 0.01} {
+        report $name 0 "sfdr_db $value, expected $expected"
+    } else {
+        report $name 1
+    }
+}
+
+# Check that the script refuses an input with a message and no figure
+proc expect_refusal {name pattern args} {
+    lassign [run_script {*}$args] status output
+    if {$status == 0} {
+        report $name 0 "exit 0: $output"
+    } elseif {[figure $output] ne ""} {
+        report $name 0 "printed a figure on failure: $output"
+    } elseif {![regexp -nocase -- $pattern $output]} {
+        report $name 0 "message does not match '$pattern': $output"
+    } else {
+        report $name 1
+    }
+}
+
+# Known third harmonic 80 dB below the tone
+set path [write_record [file join $work third.txt] spurs {24 1e-4}]
+expect_figure third_harmonic_80db 80.0 -file $path
+
+# Known second harmonic 66 dB below, from SIGNOFF_DIR as the bench runs it
+set folder [file join $work run]
+file mkdir $folder
+write_record [file join $folder sfdr_record.txt] spurs {16 5.011872336272722e-4}
+set env(SIGNOFF_DIR) $folder
+expect_figure second_harmonic_from_run_folder 66.0
+unset env(SIGNOFF_DIR)
+
+# Spur below the tone
+set path [write_record [file join $work below.txt] spurs {3 3.1622776601683794e-4}]
+expect_figure spur_below_tone 70.0 -file $path
+
+# Unequal spurs, larger first
+set path [write_record [file join $work larger_first.txt] spurs {16 3.1622776601683794e-4 24 5.623413251903491e-5}]
+expect_figure larger_spur_first 70.0 -file $path
+
+# Unequal spurs, larger second
+set path [write_record [file join $work larger_second.txt] spurs {16 5.623413251903491e-5 24 3.1622776601683794e-4}]
+expect_figure larger_spur_second 70.0 -file $path
+
+# Spur at Nyquist reads as any other tone
+# Only the cosine part of a Nyquist tone is sampled, so its amplitude is
+# raised by the phase that write_record gives every spur.
+set path [write_record [file join $work nyquist.txt] spurs [list 512 [expr {1e-4 / cos(0.3)}] 40 3e-5]]
+expect_figure spur_at_nyquist 80.0 -file $path
+
+# DC is excluded however large
+set path [write_record [file join $work dc.txt] offset 30.0 spurs {24 1e-4}]
+expect_figure large_dc_excluded 80.0 -file $path
+
+# Record without the end point and with another cycle count
+set path [write_record [file join $work sixteen.txt] cycles 16 tone_bin 16 endpoint 0 spurs {32 1e-4 48 1e-5}]
+expect_figure sixteen_cycles_no_endpoint 80.0 -file $path -cycles 16
+
+# Record at the precision that wrdata writes
+set path [write_record [file join $work wrdata.txt] count 4096 format " %.8e  %.8e " spurs {24 1e-4}]
+expect_figure wrdata_precision 80.0 -file $path
+
+# Tone too small for a connected channel
+set path [write_record [file join $work feedthrough.txt] tone 0.01 spurs {24 1e-7}]
+expect_refusal feedthrough_only "below the 0.5 V" -file $path
+
+# Same small tone accepted with a lower bound
+expect_figure small_tone_with_lower_bound 100.0 -file $path -minimum_tone 0.001
+
+# Tone in the wrong bin
+set path [write_record [file join $work wrong_bin.txt] tone_bin 9 spurs {27 1e-4}]
+expect_refusal tone_in_wrong_bin "larger than the tone" -file $path
+
+# Record shorter than eight periods
+set path [write_record [file join $work short.txt] count 512 cycles 4 tone_bin 8 spurs {24 1e-4}]
+expect_refusal record_too_short "shorter than" -file $path
+
+# Step that does not divide the record
+set path [write_record [file join $work incoherent.txt] count 1000 spurs {24 1e-4}]
+expect_refusal incoherent_step "coherent|power of two" -file $path
+
+# Missing record
+expect_refusal missing_file "cannot read" -file [file join $work absent.txt]
+
+# Missing run folder
+expect_refusal missing_run_folder "SIGNOFF_DIR"
+
+# Empty record
+set path [file join $work empty.txt]
+close [open $path w]
+expect_refusal empty_file "too few" -file $path
+
+# Garbled record kept with the tests
+expect_refusal garbled_file "line 6" -file [file join $cases sfdr_garbled.txt]
+
+# Record with one line cut short in the middle
+set path [write_record [file join $work cut.txt] spurs {24 1e-4}]
+set channel [open $path r]
+set lines [split [string trimright [read $channel] \n] \n]
+close $channel
+lset lines 500 [string range [lindex $lines 500] 0 20]
+set channel [open $path w]
+puts $channel [join $lines \n]
+close $channel
+expect_refusal line_cut_short "line 501" -file $path
+
+# Value that is not a number
+set path [write_record [file join $work nan.txt] spurs {24 1e-4}]
+set channel [open $path r]
+set lines [split [string trimright [read $channel] \n] \n]
+close $channel
+lset lines 700 "[lindex [lindex $lines 700] 0] nan"
+set channel [open $path w]
+puts $channel [join $lines \n]
+close $channel
+expect_refusal value_not_a_number "line 701" -file $path
+
+# Samples that are not uniform
+set path [write_record [file join $work uneven.txt] spurs {24 1e-4}]
+set channel [open $path r]
+set lines [split [string trimright [read $channel] \n] \n]
+close $channel
+lassign [lindex $lines 300] time value
+lset lines 300 [format "%.15e %s" [expr {$time + 4e-8}] $value]
+set channel [open $path w]
+puts $channel [join $lines \n]
+close $channel
+expect_refusal uneven_samples "not uniform" -file $path
+
+file delete -force $work
