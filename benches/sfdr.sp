@@ -2,10 +2,12 @@ Baobab-Guard spurious-free dynamic range
 .include "../spice/baobab_guard.spice"
 
 * Supplies, with VSS on the ground node
-* A zero-volt source for VSS would add the summed substrate current as an
-* unknown that the solver must settle to reltol, and that stalls the run.
-vvdd vdd 0 pwl(0 0 1u {vdd})
-vvccd vccd 0 pwl(0 0 1u 0 2u {vccd})
+* The supplies and the select start from the operating point, since the
+* power-up is the channel bench's. A zero-volt source for VSS would add the
+* summed substrate current as an unknown that the solver must settle to
+* reltol, and that stalls the run.
+vvdd vdd 0 {vdd}
+vvccd vccd 0 {vccd}
 
 * Electrode tone, 2 Vpp at 10 kHz around 1.5 V
 * The electrode resistance is a plain resistor, since a kit poly resistor
@@ -29,7 +31,7 @@ xload2 aout 0 sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 xload3 aout 0 sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 
 * Channel 0 selected through the select pin buffers
-vselect0 select0_source 0 pwl(0 0 2u 0 2.001u {vccd})
+vselect0 select0_source 0 {vccd}
 rselect0 select0_source select0 1k
 xbuffer0 select0 0 0 vccd vccd sel0 sky130_fd_sc_hd__buf_2
 xbuffer1 0 0 0 vccd vccd sel1 sky130_fd_sc_hd__buf_2

@@ -38,13 +38,11 @@ xbuffer1 select1 vss vss vccd vccd sel1 sky130_fd_sc_hd__buf_2
 xbuffer2 select2 vss vss vccd vccd sel2 sky130_fd_sc_hd__buf_2
 xbuffer3 select3 vss vss vccd vccd sel3 sky130_fd_sc_hd__buf_2
 
-* Loosen abstol, because the kit's well diodes carry an area-scaled series resistance near 1e-13 Ohm whose current cannot settle to 1 pA under forward bias. Every figure here is a voltage.
-.option abstol=1e-2
 
 .control
 set num_threads=1
 save pad0 aout vdd i(vvdd) i(vstress) xdut.xch0.muxin xdut.xch0.en xdut.xch0.enb
-save xdut.xch0.xclamp.ga xdut.xch0.xclamp.gb xdut.xch0.xclamp.x xdut.xch0.xclamp.ta3 xdut.xch0.xclamp.tb3
+save xdut.xch0.xclamp.ga xdut.xch0.xclamp.gb xdut.xch0.xclamp.x
 save xdut.xch0.xclamp.gc xdut.xch0.xclamp.gd xdut.xch0.xclamp.y
 save xdut.xch0.xswitch.gp xdut.xch0.xswitch.gn xdut.xch0.xswitch.pwell xdut.xch0.xswitch.vwell xdut.xch0.xswitch.vg
 save xdut.xch0.xswitch.gm xdut.xch0.xswitch.gd xdut.xch0.xswitch.ga xdut.xch0.xswitch.wd xdut.xch0.xswitch.wm xdut.xch0.xswitch.wa
@@ -66,7 +64,8 @@ foreach index $cases
   alterparam selected = $selections[$index]
   reset
   echo "stress: case $index, amplitude $amplitudes[$index] V, baseline $baselines[$index] V, powered $powers[$index], selected $selections[$index]"
-  tran 0.2n 300n
+  * Stop 28 ns after the falling edge, since every peak lies within the pulse or on its edges
+  tran 0.2n 160n
 
   * Pad and mux input
   let padabs = abs(v(pad0))

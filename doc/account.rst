@@ -28,3 +28,8 @@ Survival is argued from two quantities that the stress bench prints for every de
 At 1 A the 3600 um of MA or MB carry about 0.28 mA/um. For comparison, lateral NPN protection devices in a 1 um BCD technology fail near 3.5 A for a 150 um wide device, about 23 mA/um, and their robustness scales with width (a conference paper on the ESD robustness of lateral NPN devices in a 1 um smart-power BCD technology, whose copy lacks its title line, Section 3 and Fig. 5). This document is called the BCD robustness paper below. The clamp of Wang and Tsay passed 4 kV HBM at 50 um width, about 53 mA/um through the 1.5 kOhm of the HBM network (Section III). These are figures of other devices in other processes, so they set only the order of magnitude. The MOS pair runs two orders of magnitude below them at a voltage of 6 V to 10 V, so the dissipated power per micrometre stays more than ten times below that of a snapback device at its failure current.
 
 The stress itself is a 100 ns rectangular pulse of plus and minus 1 A with 1 ns edges. The conversion from HBM voltage to pulse current divides by the 1.5 kOhm of the HBM network, because the few ohms of a conducting clamp are negligible beside it (BCD robustness paper, Section 3). A 1 A pulse therefore stands for 1.5 kV HBM.
+
+Figures of the first cut
+------------------------
+
+The stress bench (schematic netlists, corners tt, ss_cold and ff_hot, all twelve cases) gives these worst values. MA and MB carry 0.277 mA/um. The gate-source voltage of MA and MB stays at or below 2.73 V, and their drain-source voltage at or below 7.41 V (MA) and 6.28 V (MB), well under the 12.6 V junction breakdown. The largest gate-oxide voltage of any clamp or switch device is 5.73 V, across the gate and drain of MA while the pad rises from a resting 3.6 V. The project has not yet set a 100 ns gate-oxide limit, so that figure is printed and not judged.

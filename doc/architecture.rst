@@ -54,7 +54,7 @@ When AOUT is within a threshold of VDD, every branch is subthreshold and the wel
 
 The NMOS sits in its own p-well PWELL inside a deep n-well tied to VWELL. PWELL is tied to MUXIN while the channel is on, which removes the body effect from the on-resistance, and to the lower of VSS and MUXIN while it is off. The NMOS gate driver has PWELL as its low rail, so an unpowered or deselected switch stays off whatever the pad does.
 
-bg_lshift shifts each select bit from VCCD to VDD with a cross-coupled latch of 5 V devices, driven from two inverters on VCCD. A detector pulls the latch to the off state while VCCD is absent, with VDD up or not. OUT and OUTB are both taken from one latch node, so that deselect is the fastest edge. bg_select registers the channel address, decodes it one-hot and inserts one clock cycle with every channel off whenever the channel changes.
+bg_lshift shifts each select bit from VCCD to VDD with a cross-coupled latch of 5 V devices, driven from two inverters on VCCD. A detector pulls the latch to the off state while VCCD is absent, with VDD up or not. OUT and OUTB are both taken from one latch node, so that deselect is the fastest edge. bg_select registers the channel address, decodes it one-hot and inserts one clock cycle with every channel off whenever the channel changes. A mask forces every select low while more than one register bit is set, which can only happen before the first reset.
 
 Budgets
 -------
@@ -66,7 +66,7 @@ MA, MB                        72 x 50 um, L 0.5 um         0.28 mA/um at 1 A
 Trigger knee at 1 mA          about 6.5 V at tt            5.0 V to 7.5 V at every corner
 Pad at +1 A and -1 A          from 0 V, 2.5 V and 3.6 V    at most 10.5 V
 Secondary                     MC, MD 100 um, 0.5 pF        MUXIN at most 6.5 V
-Leakage at 3.6 V, 85 C        switch and drivers 25 nA     50 nA in all
+Leakage at 3.6 V, 85 C        switch 25 nA, MA and stack   50 nA in all
 SFDR, 1 V amplitude           harmonic at most 100 uV      80 dB
 Switch on-resistance          66 to 174 Ohm at ss_cold     at most 200 Ohm over 0.5 V to 2.5 V
 Static current, tt            level shifters and logic     1 uA
@@ -94,3 +94,8 @@ idle      power-up, select, settle                  supply_na
 channel   bg_select in d_cosim, both power-up       select_error_v
           orders, each channel in turn
 ========= ========================================= ===============================================
+
+Later parts
+-----------
+
+The clamp cell with its trigger and secondary is drawn in Magic Tcl, symmetric for both polarities, and its extracted netlist replaces the schematic in every bench, with a second configuration of kind analog for the cell alone. A Verilog-A model of bg_clamp, compiled with OpenVAF, takes its parameters from block simulations at the same corner, carries the stepped pulse sweep from 0.1 A to 2 A, and must agree with the extracted transistors within 0.5 V on the peak pad voltage at 1 A and typical. bg_select gets a self-checking testbench, a reset test and the stock OpenROAD flow on sky130hd. Until each is built it stands in signoff/pending.

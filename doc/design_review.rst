@@ -1,6 +1,147 @@
 Design review
 =============
 
-The plan of Baobab-Guard was read by reviewers who had no part in it and saw only the specification and the plan. The first review (R1 to R11) came before any design work and worked from the model cards by hand. A second reading of the revised plan added S1 to S4. Each row gives the failing case, its severity, the fix or the reason for none, and the bench that now covers it. A simulated figure is given where a bench produces one, with the corner and the netlist that it comes from.
+The plan of Baobab-Guard was read by reviewers who had no part in it and saw only the specification and the plan. The first review (R1 to R11) came before any design work and worked from the model cards by hand. A second reading of the same plan added S1 to S4. Once the first cut had changed the mux and the clamp, a fresh reviewer read the specification and the revised plan (doc/architecture.rst) and added F1 to F7, working from the model cards and small simulations of its own. Each row gives the failing case, its severity, the fix or the reason for none, and the bench that now covers it. A simulated figure is given where a bench produces one, with the corner and the netlist that it comes from.
 
-@TABLE@
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 27 15 15
+
+   * - No
+     - Severity
+     - Failing case
+     - Fix or reason for none
+     - Covered by
+     - Simulated figure
+   * - R1
+     - serious
+     - The switch NMOS drain in the substrate is a diode from VSS to MUXIN. The negative trigger sweep reached 1 mA near -1.7 V and about 9 mA of the -1 A stress rode that junction.
+     - NMOS in its own p-well in deep n-well. PWELL follows MUXIN while on and the lower of VSS and MUXIN while off, and is the NMOS driver's low rail.
+     - trigger bench, negative sweep with bg_switch attached (v_1ma_v)
+     - Negative knee 6.498 V, primary carries 0.9995 mA of the 1 mA (trigger, tt, schematic)
+   * - R2
+     - serious
+     - PAD0 at 3.6 V with VDD 3.0 V and channel 0 selected put AOUT above VDD and forward biased each deselected PMOS into a well held at VDD.
+     - VWELL follows the highest of VDD, MUXIN and AOUT through series-PMOS branches.
+     - leakage bench at 85 C, selected and deselected (pad_leak_na)
+     - Switch alone 6.2 nA at ss_cold, 11.2 nA at tt (leakage, 85 C, clamp reduced to RS). The whole channel misses the row because of the clamp (F1).
+   * - R3
+     - serious
+     - A secondary with a DC stack one device shorter drew 2 uA to 8 uA at 3.6 V and 85 C and cost SFDR.
+     - Secondary with no DC trigger, turned on by MIM coupling and held by its gate resistors.
+     - leakage, sfdr and stress benches
+     - sfdr_db 99.2 dB (sfdr, tt, schematic). mux_peak_v 5.49 V (stress, tt)
+   * - R4
+     - serious
+     - The primary stack with 100 kOhm gate resistors and a 5.4 V knee at ff_hot drew 0.1 uA to 0.7 uA at 3.6 V and 85 C.
+     - Not fixed. Case S4 brought the gate resistors back to 100 kOhm, and the stack cannot span the decades between leakage and knee (F1, F3). Listed as pending.
+     - trigger bench (i_stack_3v6_na), leakage bench at 85 C
+     - Stack 198 nA at 3.6 V and 27 C (trigger, tt). Pad leakage 895 nA (leakage, tt, 85 C)
+   * - R5
+     - serious
+     - A microampere stack cannot charge the gate of MA on a 1 ns edge, so the pad reached 15 V to 18 V.
+     - MIM of 2.5 pF from PAD to GA and from VSS to GB.
+     - stress bench, both polarities, powered and unpowered (pad_peak_v)
+     - pad_peak_v 8.42 V tt, 8.40 V ss_cold, 8.37 V ff_hot (stress, schematic)
+   * - R6
+     - serious
+     - The DC budget left out body effect in the stack, and the model's impact ionisation would carry most of the current near 9 V, so a survival account of channel conduction alone would be false.
+     - The pulse trigger drives the gate. The account argues from peak voltages and current per um.
+     - stress bench extras, doc/account.rst
+     - MA gate-source peaks at 2.67 V and the pair carries 0.277 mA/um at 1 A (stress, tt). Channel and impact-ionisation current are not printed apart (open, S3 note).
+   * - R7
+     - serious
+     - At ss_cold body effect left the switch with under 0.15 V of overdrive and 750 Ohm to 1000 Ohm at 1.5 V.
+     - NMOS p-well tied to MUXIN while on, NMOS 40 um and PMOS 80 um.
+     - on-resistance sweep of bg_switch while sizing, sfdr bench
+     - 66 Ohm to 174 Ohm over 0.5 V to 2.5 V at ss_cold (ron bench through signoff sim, schematic)
+   * - R8
+     - moderate
+     - The floating node X rectified its leakage into a second harmonic at ff_hot.
+     - res_high_po bleeds RX and RY of 200 kOhm.
+     - sfdr bench at ff_hot
+     - 99.19 dB tt, 88.45 dB ss_cold, 72.98 dB ff_hot (sfdr, schematic). The ff_hot miss comes from the trigger stack (F2).
+   * - R9
+     - moderate
+     - With a secondary knee below the primary's, the trigger bench could measure the secondary through RS.
+     - The secondary has no DC path, and the trigger bench prints the primary's own current.
+     - trigger bench (i_primary_pos_ma, i_primary_neg_ma)
+     - Primary current 1.000 mA and 0.9995 mA at the knees (trigger, tt)
+   * - R10
+     - moderate
+     - One 72-finger instance put 31 Ohm behind the body diode, 1.3 V between schematic and extracted peaks.
+     - MA, MB, MC and MD are repeated one-finger instances.
+     - stress bench; model agreement later
+     - Covered by construction. The extracted comparison comes with the drawn cell.
+   * - R11
+     - moderate
+     - Under +1 A with MUXIN near 6 V, switch devices saw about 6 V gate-source.
+     - Secondary keeps MUXIN low. The stress bench prints oxide_peak_v over every clamp and switch device.
+     - stress bench (oxide_peak_v, mux_peak_v)
+     - oxide_peak_v 5.70 V (MA gate-drain), worst switch device 5.49 V (stress, tt). No limit is set yet (S3).
+   * - S1
+     - serious
+     - The stress started from an unbiased pad. A powered pad rests at up to 3.6 V with GA settled, so the same rise needed for gate drive lifts the peak by the resting voltage.
+     - The stress bench runs the powered cases also from 2.5 V and 3.6 V and takes them into both figures.
+     - stress bench, biased cases
+     - pad_peak_v 8.42 V and mux_peak_v 5.49 V from 3.6 V at tt, 8.40 V and 5.56 V at ss_cold (stress, schematic)
+   * - S2
+     - serious
+     - With VDD at 0 V and PAD0 at 3 V, the VDD-gated selector PMOS joined VWELL0 to AOUT and on to the other channels, so PAD0 fed hundreds of uA into the other electrodes.
+     - Every selector branch is two PMOS in series, so a branch conducts only when its own node is the highest.
+     - leakage bench extras (unpowered_other_pads_3v_na)
+     - 0.13 nA into the other pads, AOUT at 43 mV (leakage, tt, 85 C). Unfixed selector in the same deck: 112 uA.
+   * - S3
+     - serious
+     - A -1 A pulse could put 8.6 V to 10 V across 5 V gate oxides in the mux, and no row judged it.
+     - The secondary was enlarged and the stress bench prints the worst oxide voltage and device. A justified 100 ns oxide limit and its row are not set yet.
+     - stress bench (oxide_peak_v)
+     - Worst switch device 5.49 V, worst overall 5.73 V at ff_hot (stress, schematic). Listed as pending until the limit is set.
+   * - S4
+     - moderate
+     - CcA of 2.5 pF through 1 MOhm moves GA by about 157 mV at 10 kHz, which modulates the subthreshold current of MA.
+     - Gate resistors of 100 kOhm.
+     - trigger bench (ga_swing_10k_mv), sfdr bench
+     - GA swing 23.3 mV (trigger, tt). sfdr_db 99.2 dB (sfdr, tt)
+   * - F1
+     - serious
+     - Pad leakage at 85 C: MA alone leaks 80 nA (tt) to 175 nA (ff) at L 0.5 um, and the stack carries 0.2 uA to 1.0 uA at 3.6 V, against 50 nA. The budget gave the clamp nothing.
+     - Not fixed in the first cut. Candidates are MA and MB at L 1 um and a sharper trigger. Listed as pending.
+     - leakage bench
+     - 895 nA at tt, 1636 nA at ff_hot, 85 C (leakage, schematic). Listed as pending.
+   * - F2
+     - serious
+     - SFDR at ff_hot is 72.9 dB in a hand-built fragment, because the stack conducts exponentially near the 2.5 V peak.
+     - Same as F1. The sfdr bench runs at ff_hot.
+     - sfdr bench at ff_hot
+     - 72.98 dB at ff_hot, 99.19 dB at tt (sfdr, schematic). Listed as pending.
+   * - F3
+     - moderate
+     - With this trigger topology the knee window and the leakage limit conflict. A stack sized for leakage moves the knee to 8.3 V at ss_cold.
+     - Open, taken with F1.
+     - trigger and leakage benches
+     - Knee 7.09 V at ss_cold and 5.52 V at ff_hot with the present stack (trigger, schematic)
+   * - F4
+     - moderate
+     - The plan had no part for the Verilog-A model, the stepped pulse sweep, the drawn clamp or its extraction.
+     - The plan now names them under Later parts. They stay in signoff/pending.
+     - signoff/pending
+     - Not built
+   * - F5
+     - moderate
+     - A 24-run stress matrix on the whole top would take about 21 minutes a corner.
+     - The stress bench runs 12 cases of 160 ns, since every peak lies within the pulse or its edges.
+     - stress bench CPU time
+     - 68 s at tt (stress, signoff sim)
+   * - F6
+     - minor
+     - A short VCCD detector PMOS would draw microamperes against the 1 uA idle limit.
+     - The detector uses 0.42/20 um devices in weak inversion.
+     - idle bench (supply_na)
+     - 0.45 nA (idle, tt, schematic)
+   * - F7
+     - minor
+     - The one-hot select register powers up at random, and before reset two bits could join two electrodes.
+     - A mask forces every select low whenever more than one register bit is set.
+     - channel bench; logic bench later
+     - select_error_v 0.050 mV at tt and 0.058 mV at ss_cold (channel, schematic). A masked two-bit state was checked in an Icarus run outside the benches; the logic testbench comes later.

@@ -10,6 +10,8 @@ module bg_select (
 );
 
   logic [3:0] request;
+  logic [3:0] selected;
+  logic       at_most_one;
 
   // Decode the requested channel
   always_comb begin
@@ -21,10 +23,17 @@ module bg_select (
   // A different channel request first clears every select for one cycle,
   // so two pads are never joined through the mux.
   always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) sel <= 4'b0000;
-    else if (sel != 4'b0000 && sel != request) sel <= 4'b0000;
-    else sel <= request;
+    if (!rst_n) selected <= 4'b0000;
+    else if (selected != 4'b0000 && selected != request) selected <= 4'b0000;
+    else selected <= request;
   end
+
+  // Mask a register state with two channels on
+  // Before the first reset the flip-flops power up at random, and such a
+  // state would join two electrodes through the mux. In operation the
+  // register moves only between one-hot and all-off, so the mask stays open.
+  assign at_most_one = (selected & (selected - 4'd1)) == 4'b0000;
+  assign sel = at_most_one ? selected : 4'b0000;
 
 endmodule
 

@@ -93,14 +93,18 @@ C {devices/lab_pin.sym} 780 -200 0 0 {name=l21 lab=VSS}
 T {200 kOhm bleed, keeps X from floating
 and rectifying its own leakage.} 830 -220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/diode.sym} 1000 -200 0 0 {name=DX
-model=model__parasitic__diode_pw2dn
-area=14000
-perim=540
-spiceprefix=X}
+model=diode_pd2nw_05v5
+area=7400
+perim=26
+spiceprefix=X
+format="@spiceprefix@name @pinlist sky130_fd_pr__@model area=@area perim=@perim rs_int=0"}
 C {devices/lab_pin.sym} 1000 -170 0 1 {name=l22 lab=X}
 C {devices/lab_pin.sym} 1000 -230 0 1 {name=l23 lab=VSS}
-T {p-well X to deep n-well on VSS, estimated
-from the MA, MB and stack outline.} 1030 -220 0 0 0.2 0.2 {}
+T {p-well X to deep n-well on VSS (pw2dn, 14000 um2
+estimated from the MA, MB and stack outline). Drawn as
+pd2nw with rs_int=0 because the kit well diode carries
+a series resistance near 1e-13 Ohm that stalls the
+solver in forward bias. Area set for its 4.1 pF at 1 V.} 1030 -220 0 0 0.2 0.2 {}
 C {devices/capa.sym} 1200 -200 0 0 {name=CWX m=1 value=40f}
 C {devices/lab_pin.sym} 1200 -230 0 1 {name=l24 lab=X}
 C {devices/lab_pin.sym} 1200 -170 0 1 {name=l25 lab=VSS}
@@ -265,7 +269,7 @@ C {devices/lab_pin.sym} 1400 -370 0 1 {name=l61 lab=MUXIN}
 C {devices/lab_pin.sym} 1380 -400 0 0 {name=l62 lab=VSS}
 T {About 1 kOhm. Wide, so it carries the
 secondary's few mA without heating.} 1430 -420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1800 -400 0 0 {name=MC[1:0]
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1800 -400 0 0 {name=MC[3:0]
 W=50
 L=0.5
 nf=1
@@ -282,9 +286,10 @@ C {devices/lab_pin.sym} 1820 -430 0 1 {name=l63 lab=MUXIN}
 C {devices/lab_pin.sym} 1780 -400 0 0 {name=l64 lab=GC}
 C {devices/lab_pin.sym} 1820 -400 0 1 {name=l65 lab=Y}
 C {devices/lab_pin.sym} 1820 -370 0 1 {name=l66 lab=Y}
-T {100 um as two fingers, sized for
-the few mA through RS.} 1860 -470 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2200 -400 0 0 {name=MD[1:0]
+T {200 um as four fingers. Wider than the few mA
+through RS needs, so that a weak gate drive still
+holds MUXIN near VSS when the pad goes negative.} 1860 -470 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2200 -400 0 0 {name=MD[3:0]
 W=50
 L=0.5
 nf=1
@@ -302,30 +307,31 @@ C {devices/lab_pin.sym} 2180 -400 0 0 {name=l68 lab=GD}
 C {devices/lab_pin.sym} 2220 -400 0 1 {name=l69 lab=Y}
 C {devices/lab_pin.sym} 2220 -370 0 1 {name=l70 lab=Y}
 T {Mirror of MC.} 2260 -470 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 -200 0 0 {name=CcC model=cap_mim_m3_1 W=15 L=15 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 -200 0 0 {name=CcC model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1800 -230 0 1 {name=l71 lab=GC}
 C {devices/lab_pin.sym} 1800 -170 0 1 {name=l72 lab=MUXIN}
-T {0.5 pF, about three times MC's gate.
-The secondary has no DC trigger, so
-only this turns it on.} 1830 -220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2200 -200 0 0 {name=CcD model=cap_mim_m3_1 W=15 L=15 MF=1 spiceprefix=X}
+T {1.8 pF, about four times MC's gate. The
+secondary has no DC trigger, so only this
+turns it on, also from a pad resting at 3.6 V.} 1830 -220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2200 -200 0 0 {name=CcD model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2200 -230 0 1 {name=l73 lab=GD}
 C {devices/lab_pin.sym} 2200 -170 0 1 {name=l74 lab=VSS}
 T {Mirror of CcC.} 2230 -220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1800 0 0 0 {name=RGC
 W=0.35
-L=1077
+L=538
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 1800 -30 0 1 {name=l75 lab=GC}
 C {devices/lab_pin.sym} 1800 30 0 1 {name=l76 lab=Y}
 C {devices/lab_pin.sym} 1780 0 0 0 {name=l77 lab=VSS}
-T {1 MOhm, holds GC through the pulse.
-MC is small, so its leakage swing is too.} 1830 -20 0 0 0.2 0.2 {}
+T {500 kOhm holds GC for about 1 us. A 10 kHz tone
+moves GC by about 57 mV a volt, and MC is narrow
+enough that its leakage swing stays at a few nA.} 1830 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2200 0 0 0 {name=RGD
 W=0.35
-L=1077
+L=538
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -344,13 +350,15 @@ C {devices/lab_pin.sym} 1800 230 0 1 {name=l82 lab=VSS}
 C {devices/lab_pin.sym} 1780 200 0 0 {name=l83 lab=VSS}
 T {200 kOhm bleed, as RX.} 1830 180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/diode.sym} 2200 200 0 0 {name=DY
-model=model__parasitic__diode_pw2dn
+model=diode_pd2nw_05v5
 area=800
-perim=120
-spiceprefix=X}
+perim=8
+spiceprefix=X
+format="@spiceprefix@name @pinlist sky130_fd_pr__@model area=@area perim=@perim rs_int=0"}
 C {devices/lab_pin.sym} 2200 230 0 1 {name=l84 lab=Y}
 C {devices/lab_pin.sym} 2200 170 0 1 {name=l85 lab=VSS}
-T {p-well Y to deep n-well on VSS, estimated.} 2230 180 0 0 0.2 0.2 {}
+T {p-well Y to deep n-well on VSS (pw2dn, 1400 um2),
+pd2nw stand-in as DX, area set for its 0.44 pF.} 2230 180 0 0 0.2 0.2 {}
 C {devices/capa.sym} 2400 200 0 0 {name=CWMUX m=1 value=10f}
 C {devices/lab_pin.sym} 2400 170 0 1 {name=l86 lab=MUXIN}
 C {devices/lab_pin.sym} 2400 230 0 1 {name=l87 lab=VSS}

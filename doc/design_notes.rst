@@ -1,0 +1,65 @@
+Design notes
+============
+
+Each note records a failure met while the first cut was designed, its cause and the fix. Figures come from the schematic netlists.
+
+Well junction diodes stall the solver
+-------------------------------------
+
+The PDK's well junction diodes (sky130_fd_pr__model__parasitic__diode_pw2dn and ps2dn) carry a series resistance of 900e-12 Ohm divided by the area, so about 1e-13 Ohm for the p-well of the clamp. Under forward bias the current through it cannot meet the solver's tolerance. The trigger sweep stopped at the knee, the stress transient failed with "timestep too small" on the p-well nodes X and Y, and the channel and sfdr benches ran past 30 minutes. Loosening abstol, KLU, gear integration and gmin stepping did not help.
+
+Every well junction is therefore drawn as sky130_fd_pr__diode_pd2nw_05v5 with rs_int=0, whose current density is close to that of the well junctions. Area and perimeter are set so that the stand-in matches the capacitance of the junction it replaces (and in bg_switch also its leakage at 85 C). The comment beside each diode names the junction it stands for. A 3 us test transient took 3000 points with the stand-in against 146000 with pw2dn.
+
+An earlier stand-in, the ESD form of the n+ to p-well diode, has about 45 to 190 times the saturation current of the well junctions. It overstated the load on the switch wells and was replaced.
+
+Switch well sags when AOUT is near VDD
+--------------------------------------
+
+With channel 0 selected and PAD0 at or above VDD, AOUT is within a PMOS threshold of VDD. In each deselected channel every branch of the n-well selector is then subthreshold, and the junction leakage pulled VWELL about 0.27 V below AOUT. The gate of the deselected transmission-gate PMOS followed VWELL, so each 80 um PMOS leaked 14 nA (tt) to 57 nA (ff_hot) from AOUT into its own pad at 85 C.
+
+The deselected gate is now pulled up from its own rail VG in a separate n-well, with its own selector and diode-connected PMOS from AOUT and from MUXIN. VG stays within 0.08 V to 0.14 V of the higher node. The GP pull-down MND had to be lengthened to 4 um, because its leakage was otherwise the largest load on VG and dragged it 0.64 V low. The switch leakage at 85 C went from 61 nA to 11 nA at tt and from 186 nA to 23 nA at ff_hot (leakage bench with the clamp reduced to RS).
+
+Switch well collapses on deselect
+---------------------------------
+
+Charging GP from the well on deselect pulled VWELL from 3.0 V to 2.0 V, below a MUXIN of 2.5 V. An NMOS from VDD now lifts GP to a threshold below VDD first, and a 1 pF MIM reservoir on the gate rail supplies the rest.
+
+Level shifter turned off slower than it turned on
+-------------------------------------------------
+
+With OUT taken from one latch node and OUTB from the other, deselect was the slower edge, which breaks break-before-make. Both outputs now come from the same node B, and deselect is the fastest edge (turn-off 1.8 ns and 3.1 ns for GP and GN against turn-on 5.4 ns and 4.6 ns at ss).
+
+VCCD-absent detector too weak
+-----------------------------
+
+A detector with two diode drops never flipped the latch at ss_cold (DET reached only 1.18 V). It now uses one long diode-connected PMOS and a VCCD-gated PMOS, draws at most 5.3 nA (ff, 85 C, VDD 3.6 V, VCCD 1.6 V) and turns the switch off 58 ns to 160 ns after VCCD is removed.
+
+Trigger stack leaks at 3.6 V
+----------------------------
+
+The stack of three diode-connected 100/1 um devices sets the knee at 6.51 V (tt), 7.09 V (ss_cold) and 5.53 V (ff_hot), inside the 5.0 V to 7.5 V window and symmetric within 10 mV. Its current at a pad of 3.6 V is 198 nA at 27 C and 0.92 uA at ff_hot. With the bodies in X, body effect gives the upper devices about 0.45 V per decade, so the stack cannot span the three decades between its leakage at 3.6 V and its current at the knee. MA adds 80 nA (tt) to 175 nA (ff) of subthreshold current at 85 C with L 0.5 um. The leakage row is therefore missed by the clamp. A sharper trigger (stack current amplified into the gate) and MA at L 1 um are the candidates for the corner work.
+
+Secondary clamp too small for the gate oxides
+---------------------------------------------
+
+Under -1 A with the chip powered, the first secondary (MC and MD 100 um, 0.5 pF coupling, 1 MOhm) let MUXIN fall far enough that two switch devices saw 5.93 V to 5.97 V across their gate oxide. MC and MD are now 4 x 50 um with 1.8 pF coupling and 500 kOhm gate resistors, and the worst switch device sees 5.49 V.
+
+Gate swing at 10 kHz
+--------------------
+
+The 100 kOhm gate resistors were chosen for a 16 mV swing of GA under a 1 V, 10 kHz tone. The trigger bench measures 23 mV, because the gate-drain overlap of MA couples the pad to GA beside CcA.
+
+Select logic could join two electrodes before reset
+---------------------------------------------------
+
+The select register powers up at random, so before the first reset two of its four bits could be set and join two electrodes through the mux. A mask now forces every select low whenever more than one register bit is set. In operation the register only moves between one-hot and all-off, so the mask never closes.
+
+Testbench traps
+---------------
+
+* An adc bridge with in_low below in_high passes the clock through the unknown state, and Icarus counts 0 to X and X to 1 as two rising edges, so the all-off cycle disappeared. The bridges use one threshold.
+* Icarus runs only once in an ngspice session, so both power-up orders share one transient with a full power-down between them.
+* Tight tolerances (reltol 1e-6) and step caps above about 20 ns stalled the sfdr transient on nodes held only by leakage. The deck runs at reltol 1e-4 with a 9.77 ns cap, checked against reltol 1e-5 (95.21 dB against 95.22 dB over two periods, difference 152 dB below the tone).
+* A zero-volt source for VSS makes the summed substrate current an unknown that must settle to reltol. The sfdr deck puts VSS on the ground node.
+* ngspice reads ">=" inside a define as "> =". The stress bench uses ge and gt.
+* Instance names with brackets (MA[0], from the xschem instance arrays) cannot be read as @device[ids], so the stress bench prints the pad current per um of MA in place of the channel current of each finger.

@@ -1,0 +1,83 @@
+# Baobab-Guard
+
+Baobab-Guard is the protected analog input of a wearable ECG and bioimpedance chip on SKY130. Four electrode pads each have a low-trigger dual-direction clamp built from 5 V devices, a poly series resistor and a small secondary clamp, and a 4:1 transmission-gate mux routes one electrode to the front end. Each pad is meant to survive a 1 A transmission-line pulse (1.5 kV HBM through 1.5 kOhm) while the signal path keeps 80 dB SFDR. VDD is 3.0 V to 3.6 V, the select logic runs on VCCD (1.6 V to 1.95 V), and the junction temperature is 0 C to 85 C.
+
+The clamp follows the low-trigger dual-direction circuit of Wang and Tsay ("An On-Chip ESD Protection Circuit with Low Trigger Voltage in BiCMOS Technology", IEEE Journal of Solid-State Circuits, 2001, Section II). The thyristor pair becomes two back-to-back nfet_g5v0d10v5 in one isolated p-well, the Zener trigger becomes a stack of diode-connected 5 V NMOS behind a blocking device, and MIM capacitors lift the gates on the fast edge of a pulse. [doc/account.rst](doc/account.rst) explains why.
+
+```
+ electrode                    bg_clamp (one per pad)                           bg_switch              front end
+ 10 kOhm -- PAD --+----------------- RS 1 kOhm -----------------+-- MUXIN -- TG --+-- AOUT -- 5 pF
+                  |                                             |                 |  (shared by 4)
+          primary MA/MB, p-well X                      secondary MC/MD, p-well Y  |  VWELL, VG = max(VDD, MUXIN, AOUT)
+          stacks TP/TN, blocking KA/KB                 CcC/CcD, RGC/RGD           |  PWELL switched, NMOS isolated
+          CcA/CcB, RGA/RGB, bleed RX                   bleed RY                   |
+ VSS -------------+---------------------------------------------+--- EN, ENB -- bg_lshift -- SEL -- bg_select (VCCD)
+```
+
+## Results
+
+All figures come from one `signoff run signoff/baobab_guard.toml` on the schematic netlists of the three leaf cells (no layout is extracted yet), at the corners tt, ss_cold and ff_hot. Rows marked open are listed with their reason in [signoff/pending](signoff/pending).
+
+| Row | Limit | tt | Worst (corner) | Status |
+|---|---|---|---|---|
+| Peak pad voltage, +1 A and -1 A, powered and unpowered, pad resting at 0 V, 2.5 V and 3.6 V | at most 10.5 V | 8.42 V | 8.42 V (tt) | met |
+| Peak mux input voltage under the same stress | at most 6.5 V | 5.49 V | 5.56 V (ss_cold) | met |
+| Pad voltage at 1 mA clamp current, each polarity | 5.0 V to 7.5 V | 6.51 V, 6.50 V | 5.52 V (ff_hot), 7.09 V (ss_cold) | met |
+| Trigger voltage over 20 mismatch samples | 5.0 V to 7.5 V | 6.49 V to 6.51 V | 6.51 V (tt) | met |
+| Pad leakage, 0 V to 3.6 V at 85 C, powered and unpowered | at most 50 nA | 895 nA | 1636 nA (ff_hot) | open |
+| SFDR, 2 Vpp 10 kHz from 10 kOhm into 5 pF | at least 80 dB | 99.2 dB | 73.0 dB (ff_hot) | open |
+| Static supply current, VDD and VCCD | at most 1000 nA | 0.45 nA | tt only | met |
+| Channel selection error, typical | at most 5 mV | 0.050 mV | tt only | met |
+| Channel selection error, every corner | at most 5 mV | 0.050 mV | 0.058 mV (ss_cold) | met |
+| Model against extracted clamp, peak pad voltage at 1 A | at most 0.5 V | | | open, not built |
+| Select logic testbench failures and reset unknowns | 0 | | | open, not built |
+| Routing violations and slack of the select logic | 0, at least 0 ns | | | open, not built |
+| Stretch: trigger voltages match | at most 0.3 V | 8 mV | 15 mV (tt mismatch) | met |
+| Stretch: SFDR | at least 90 dB | 99.2 dB | 73.0 dB (ff_hot) | missed |
+
+The clamp carries 0.277 mA/um at 1 A with MA gate-source at most 2.7 V, and the worst gate-oxide voltage over every clamp and switch device under the stress is 5.73 V (ff_hot). The switch on-resistance is 66 Ohm to 174 Ohm over 0.5 V to 2.5 V at ss_cold (the ron bench, `signoff sim signoff/baobab_guard.toml ron --corner ss_cold`, which no locked row uses). The leakage and the SFDR at ff_hot both come from the trigger stack and the subthreshold current of MA, which the design notes describe.
+
+## Blocks
+
+| Block | View | Ports | Contents |
+|---|---|---|---|
+| bg_clamp | xschem, [xschem/bg_clamp.sch](xschem/bg_clamp.sch) | PAD MUXIN VSS | Primary pair MA/MB (72 x 50 um each), trigger stacks, CcA/CcB, gate resistors, bleed, RS, secondary pair MC/MD |
+| bg_switch | xschem, [xschem/bg_switch.sch](xschem/bg_switch.sch) | MUXIN AOUT EN ENB VDD VSS | Transmission gate (PMOS 80 um, NMOS 40 um), well and gate-rail selectors, gate drivers |
+| bg_lshift | xschem, [xschem/bg_lshift.sch](xschem/bg_lshift.sch) | IN OUT OUTB VCCD VDD VSS | VCCD to VDD level shifter, off while VCCD is absent |
+| bg_channel | SPICE, [spice/bg_channel.spice](spice/bg_channel.spice) | PAD AOUT SEL VCCD VDD VSS | One electrode channel |
+| baobab_guard | SPICE, [spice/baobab_guard.spice](spice/baobab_guard.spice) | PAD0..PAD3 AOUT SEL0..SEL3 VCCD VDD VSS | Four channels on one AOUT |
+| bg_select | SystemVerilog, [rtl/bg_select.sv](rtl/bg_select.sv) | clk rst_n en ch[1:0] sel[3:0] | Registered one-hot select with one all-off cycle between channels |
+
+SEL0 to SEL3 are VCCD-level inputs, and sel[k] high selects PADk. The select logic breaks before it makes, so two electrodes are never joined through the mux, and a select register state with more than one bit set (possible only before the first reset) turns every channel off.
+
+The plan of the design is in [doc/architecture.rst](doc/architecture.rst), the review findings and the runs that cover them in [doc/design_review.rst](doc/design_review.rst), and the failures met during the design in [doc/design_notes.rst](doc/design_notes.rst).
+
+## Building and testing
+
+You need the SKY130 PDK under `$PDK_ROOT` (sky130A), xschem, ngspice with the XSPICE code models and Icarus co-simulation (ivlng), Icarus Verilog, Tcl 8.6 with tcllib, and `signoff`, the project's sign-off tool. Then:
+
+```
+make
+make test
+```
+
+`make` netlists the xschem cells into build/xschem, compiles the select logic for co-simulation and runs the whole channel at typical (the channel bench through `signoff sim`). `make test` runs the project's own tests (the SFDR measurement) and then `signoff run` on each configuration in signoff/. A design is signed off only when the last line of `signoff run` is `SIGNOFF PASS`. `SIGNOFF OPEN` means that every failure is on the list of open items in [signoff/pending](signoff/pending), which `.ci/run` prints. While you work, run one bench at one corner:
+
+```
+signoff sim signoff/baobab_guard.toml stress --corner tt
+```
+
+The corners are tt (3.3 V, 27 C), ss_cold (3.0 V, 0 C, high resistance and capacitance) and ff_hot (3.6 V, 85 C, low resistance and capacitance), with VCCD at 1.8 V, 1.6 V and 1.95 V. The leakage row runs at 85 C at every corner.
+
+## Benches
+
+| Bench | Deck | What it does |
+|---|---|---|
+| stress | [benches/stress.sp](benches/stress.sp) | 1.5 kV through 1.5 kOhm into PAD0, 100 ns with 1 ns edges, both polarities, powered and unpowered, channel selected and not, and powered from pads resting at 2.5 V and 3.6 V (12 cases) |
+| trigger | [benches/trigger.sp](benches/trigger.sp) | bg_clamp loaded by bg_switch, DC sweep through 100 Ohm to +9 V and -9 V, knee at 1 mA in each polarity |
+| leakage | [benches/leakage.sp](benches/leakage.sp) | DC sweep of PAD0 from 0 V to 3.6 V at 85 C, selected, deselected and unpowered |
+| sfdr | [benches/sfdr.sp](benches/sfdr.sp) | 2 Vpp 10 kHz tone at 1.5 V through 10 kOhm, eight coherent periods, spectrum by [scripts/sfdr.tcl](scripts/sfdr.tcl) |
+| idle | [benches/idle.sp](benches/idle.sp) | Power-up, select, settle, static current of VDD and VCCD |
+| channel | [benches/channel.sp](benches/channel.sp) | bg_select in Icarus through d_cosim, both power-up orders, each channel selected in turn |
+
+Every bench drives the pads through 10 kOhm, loads AOUT with a 5 pF kit MIM and drives the select pins from sky130_fd_sc_hd__buf_2 cells on VCCD. The schematics carry junction areas, estimated wire loads and, for the isolated wells, junction diodes drawn as sky130_fd_pr__diode_pd2nw_05v5 stand-ins (see the design notes).
