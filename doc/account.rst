@@ -32,4 +32,4 @@ The stress itself is a 100 ns rectangular pulse of plus and minus 1 A with 1 ns 
 Figures of the first cut
 ------------------------
 
-The stress bench (schematic netlists, corners tt, ss_cold and ff_hot, all twelve cases) gives these worst values. MA and MB carry 0.277 mA/um. The gate-source voltage of MA and MB stays at or below 2.73 V, and their drain-source voltage at or below 7.41 V (MA) and 6.28 V (MB), well under the 12.6 V junction breakdown. The largest gate-oxide voltage of any clamp or switch device is 5.73 V, across the gate and drain of MA while the pad rises from a resting 3.6 V. The project has not yet set a 100 ns gate-oxide limit, so that figure is printed and not judged.
+The stress bench (schematic netlists, corners tt, ss_cold and ff_hot, all twelve cases) gives these worst values. MA and MB carry 0.277 mA/um. The gate-source voltage of MA and MB stays at or below 2.73 V, and their drain-source voltage at or below 7.41 V (MA) and 6.28 V (MB), well under the 12.6 V junction breakdown. The largest gate-oxide voltage among the devices that the bench probes (the clamp pairs and the transmission-gate, well-selector and gate-rail devices of the switch) is 5.73 V, across the gate and drain of MA while the pad rises from a resting 3.6 V. The project has not yet set a 100 ns gate-oxide limit, so that figure is printed and not judged.

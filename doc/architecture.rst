@@ -9,7 +9,7 @@ Baobab-Guard is the protected analog input of a wearable ECG and bioimpedance ch
    10 kOhm -- PAD --+----------------- RS 1 kOhm -----------------+-- MUXIN -- TG --+-- AOUT -- 5 pF
                     |                                             |                 |  (shared by 4)
             primary MA/MB, p-well X                      secondary MC/MD, p-well Y  |  VWELL = max(VDD, MUXIN, AOUT)
-            stacks TP/TN, blocking KA/KB                 CcC/CcD, RGC/RGD 1 MOhm    |  VG    = max(VDD, MUXIN, AOUT), gate rail
+            stacks TP/TN, blocking KA/KB                 CcC/CcD, RGC/RGD 500 kOhm  |  VG    = max(VDD, MUXIN, AOUT), gate rail
             CcA/CcB 2.5 pF, RGA/RGB 100 kOhm             bleed RY                   |  PWELL switched, NMOS isolated
             bleed RX                                                                |
    VSS -------------+---------------------------------------------+--- EN, ENB -- bg_lshift -- SEL -- bg_select (VCCD)
@@ -43,7 +43,7 @@ The DC trigger is a stack of three diode-connected nfet_g5v0d10v5 (100/1 um, bod
 
 Under a positive stress MA conducts from PAD to X and the current returns to VSS through the body diode of MB, the p-well junction and the channel of MB. Under a negative stress X falls with PAD through the body diode of MA, CcB holds GB near VSS, and MB conducts from VSS to X.
 
-RS is a res_high_po of about 1 kOhm, 5.73 um wide. The secondary clamp behind it is a back-to-back pair MC (MUXIN to Y) and MD (VSS to Y), 100 um each, in its own p-well Y with a 200 kOhm bleed. It has no DC trigger. MIM capacitors of 0.5 pF from MUXIN to GC and from VSS to GD turn it on during a fast edge, and 1 MOhm gate resistors hold it through the pulse.
+RS is a res_high_po of about 1 kOhm, 5.73 um wide. The secondary clamp behind it is a back-to-back pair MC (MUXIN to Y) and MD (VSS to Y), 200 um each as four 50 um fingers, in its own p-well Y with a 200 kOhm bleed. It has no DC trigger. MIM capacitors of 1.8 pF from MUXIN to GC and from VSS to GD turn it on during a fast edge, and 500 kOhm gate resistors hold it through the pulse. It is sized to keep MUXIN, and with it the gate oxides of the switch, as close to VSS as the area allows.
 
 Mux
 ---
@@ -65,7 +65,7 @@ Item                          First cut                    Budget
 MA, MB                        72 x 50 um, L 0.5 um         0.28 mA/um at 1 A
 Trigger knee at 1 mA          about 6.5 V at tt            5.0 V to 7.5 V at every corner
 Pad at +1 A and -1 A          from 0 V, 2.5 V and 3.6 V    at most 10.5 V
-Secondary                     MC, MD 100 um, 0.5 pF        MUXIN at most 6.5 V
+Secondary                     MC, MD 200 um, 1.8 pF        MUXIN at most 6.5 V
 Leakage at 3.6 V, 85 C        switch 25 nA, MA and stack   50 nA in all
 SFDR, 1 V amplitude           harmonic at most 100 uV      80 dB
 Switch on-resistance          66 to 174 Ohm at ss_cold     at most 200 Ohm over 0.5 V to 2.5 V

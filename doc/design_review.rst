@@ -76,7 +76,7 @@ The plan of Baobab-Guard was read by reviewers who had no part in it and saw onl
    * - R11
      - moderate
      - Under +1 A with MUXIN near 6 V, switch devices saw about 6 V gate-source.
-     - Secondary keeps MUXIN low. The stress bench prints oxide_peak_v over every clamp and switch device.
+     - Secondary keeps MUXIN low. The stress bench prints oxide_peak_v over the clamp pairs and the switch's transmission-gate, selector and gate-rail devices.
      - stress bench (oxide_peak_v, mux_peak_v)
      - oxide_peak_v 5.70 V (MA gate-drain), worst switch device 5.49 V (stress, tt). No limit is set yet (S3).
    * - S1

@@ -162,38 +162,33 @@ expect_refusal empty_file "too few" -file $path
 # Garbled record kept with the tests
 expect_refusal garbled_file "line 6" -file [file join $cases sfdr_garbled.txt]
 
+# Replace one line of a written record
+proc replace_line {path index script} {
+    set channel [open $path r]
+    set lines [split [string trimright [read $channel] \n] \n]
+    close $channel
+    lset lines $index [apply [list {line} $script] [lindex $lines $index]]
+    set channel [open $path w]
+    puts $channel [join $lines \n]
+    close $channel
+}
+
 # Record with one line cut short in the middle
 set path [write_record [file join $work cut.txt] spurs {24 1e-4}]
-set channel [open $path r]
-set lines [split [string trimright [read $channel] \n] \n]
-close $channel
-lset lines 500 [string range [lindex $lines 500] 0 20]
-set channel [open $path w]
-puts $channel [join $lines \n]
-close $channel
+replace_line $path 500 {string range $line 0 20}
 expect_refusal line_cut_short "line 501" -file $path
 
 # Value that is not a number
 set path [write_record [file join $work nan.txt] spurs {24 1e-4}]
-set channel [open $path r]
-set lines [split [string trimright [read $channel] \n] \n]
-close $channel
-lset lines 700 "[lindex [lindex $lines 700] 0] nan"
-set channel [open $path w]
-puts $channel [join $lines \n]
-close $channel
+replace_line $path 700 {return "[lindex $line 0] nan"}
 expect_refusal value_not_a_number "line 701" -file $path
 
 # Samples that are not uniform
 set path [write_record [file join $work uneven.txt] spurs {24 1e-4}]
-set channel [open $path r]
-set lines [split [string trimright [read $channel] \n] \n]
-close $channel
-lassign [lindex $lines 300] time value
-lset lines 300 [format "%.15e %s" [expr {$time + 4e-8}] $value]
-set channel [open $path w]
-puts $channel [join $lines \n]
-close $channel
+replace_line $path 300 {
+    lassign $line time value
+    format "%.15e %s" [expr {$time + 4e-8}] $value
+}
 expect_refusal uneven_samples "not uniform" -file $path
 
 file delete -force $work

@@ -35,7 +35,7 @@ All figures come from one `signoff run signoff/baobab_guard.toml` on the schemat
 | Stretch: trigger voltages match | at most 0.3 V | 8 mV | 15 mV (tt mismatch) | met |
 | Stretch: SFDR | at least 90 dB | 99.2 dB | 73.0 dB (ff_hot) | missed |
 
-The clamp carries 0.277 mA/um at 1 A with MA gate-source at most 2.7 V, and the worst gate-oxide voltage over every clamp and switch device under the stress is 5.73 V (ff_hot). The switch on-resistance is 66 Ohm to 174 Ohm over 0.5 V to 2.5 V at ss_cold (the ron bench, `signoff sim signoff/baobab_guard.toml ron --corner ss_cold`, which no locked row uses). The leakage and the SFDR at ff_hot both come from the trigger stack and the subthreshold current of MA, which the design notes describe.
+The clamp carries 0.277 mA/um at 1 A with MA gate-source at most 2.7 V, and the worst gate-oxide voltage under the stress is 5.73 V (ff_hot), taken over the four clamp pairs and the transmission-gate, well-selector and gate-rail devices of the switch that the stress bench probes (the switch drivers, the gate-rail diodes and the level shifter are not probed yet). The switch on-resistance is 66 Ohm to 174 Ohm over 0.5 V to 2.5 V at ss_cold (the ron bench, `signoff sim signoff/baobab_guard.toml ron --corner ss_cold`, which no locked row uses). The leakage and the SFDR at ff_hot both come from the trigger stack and the subthreshold current of MA, which the design notes describe.
 
 ## Blocks
 
