@@ -87,10 +87,8 @@ let leak_selected_na = $leak1
 let leak_deselected_na = $leak2
 let leak_unpowered_low_na = $leak3
 let leak_unpowered_high_na = $leak4
-let pad_leak_na = leak_selected_na
-let pad_leak_na = (leak_deselected_na gt pad_leak_na) * leak_deselected_na + (leak_deselected_na le pad_leak_na) * pad_leak_na
-let pad_leak_na = (leak_unpowered_low_na gt pad_leak_na) * leak_unpowered_low_na + (leak_unpowered_low_na le pad_leak_na) * pad_leak_na
-let pad_leak_na = (leak_unpowered_high_na gt pad_leak_na) * leak_unpowered_high_na + (leak_unpowered_high_na le pad_leak_na) * pad_leak_na
+compose sweeps values $leak1 $leak2 $leak3 $leak4
+let pad_leak_na = vecmax(sweeps)
 print leak_selected_na leak_deselected_na leak_unpowered_low_na leak_unpowered_high_na
 print unpowered_other_pads_na
 print pad_leak_na

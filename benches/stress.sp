@@ -103,17 +103,16 @@ foreach index $cases
   echo "md_ds_peak_v = $&mdds"
 
   * Pad current per um of MA or MB, and VDD current
-* The finger instances are named with brackets, which ngspice cannot read as @device[ids], so the pad current stands for the pair's.
+  * The finger instances are named with brackets, which ngspice cannot read as @device[ids], so the pad current stands for the pair's.
   let ipad = vecmax(abs(i(vstress)))
   let perum = 1e3 * ipad / 3600
   let ivdd = 1e3 * vecmax(abs(i(vvdd)))
   echo "pad_current_ma_per_um = $&perum"
   echo "vdd_peak_ma = $&ivdd"
 
-  * Oxide over every clamp and switch device
+  * Oxide over the probed clamp and switch devices
   let vaout = v(aout)
   let vvdd = v(vdd)
-  let ven = v(xdut.xch0.en)
   let venb = v(xdut.xch0.enb)
   let vgp = v(xdut.xch0.xswitch.gp)
   let vgn = v(xdut.xch0.xswitch.gn)
