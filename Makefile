@@ -41,7 +41,7 @@ build/layout/bg_clamp.gds: layout/bg_clamp.tcl
 
 extracted: build/layout/bg_clamp_sim.spice
 
-# extract the drawn clamp for the whole channel, outside CI until its benches converge on it
+# extract the drawn clamp for the whole channel
 # Every kit diode gets rs_int=0, as in the schematic. The kit's default of
 # 600e-12 Ohm over the area resolves the diode current only in microamperes,
 # and a forward-biased DWA then stalls the stress bench at the first edge.
@@ -60,22 +60,22 @@ $(LOGIC): rtl/bg_select.sv
 	iverilog -g2012 -o $@ $<
 
 # whole channel at typical, outside sign-off
-channel: netlists logic
+channel: netlists logic layout extracted
 	signoff sim signoff/baobab_guard.toml channel --corner tt
 
-test: netlists probes logic layout unit signoff
+test: netlists probes logic layout extracted unit signoff
 
 unit:
 	tclsh tests/run.tcl
 
-signoff: netlists probes logic layout
+signoff: netlists probes logic layout extracted
 	@status=0; for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
 	  signoff run $$config || status=1; \
 	done; exit $$status
 
 # shortest bench of each block at the crossings of the corners, outside CI, on two cores
-crossings: netlists probes logic
+crossings: netlists probes logic layout extracted
 	tclsh scripts/crossings.tcl
 
 clean:

@@ -19,19 +19,39 @@ rselect select vss 1k
 xswitch switchin aout en enb vdd vss bg_switch
 xload aout vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
+* Copies of one MA and one MB finger (W 50 L 1 of 72 each) and of the stack's last device
+* TA4 (W 1 L 4), with the sizes of bg_clamp's schematic. Voltage-controlled
+* sources drive each terminal from the clamp's own node, so the copies load
+* nothing, and the bench reads their currents by the same names on the
+* schematic and on the drawn clamp, whose devices carry layout names.
+ecopyma_d copyma_d 0 pad 0 1
+ecopyma_g copyma_g 0 xdut.ga 0 1
+ecopyma_s copyma_s 0 x 0 1
+xcopyma copyma_d copyma_g copyma_s copyma_s sky130_fd_pr__nfet_g5v0d10v5 L=1 W=50 nf=1
++ ad='0.29 * W' as='0.29 * W' pd='2 * (W + 0.29)' ps='2 * (W + 0.29)' nrd='0.29 / W' nrs='0.29 / W'
++ sa=0 sb=0 sd=0 mult=1 m=1
+ecopymb_d copymb_d 0 vss 0 1
+ecopymb_g copymb_g 0 xdut.gb 0 1
+ecopymb_s copymb_s 0 x 0 1
+xcopymb copymb_d copymb_g copymb_s copymb_s sky130_fd_pr__nfet_g5v0d10v5 L=1 W=50 nf=1
++ ad='0.29 * W' as='0.29 * W' pd='2 * (W + 0.29)' ps='2 * (W + 0.29)' nrd='0.29 / W' nrs='0.29 / W'
++ sa=0 sb=0 sd=0 mult=1 m=1
+ecopyta4_d copyta4_d 0 xdut.na3 0 1
+ecopyta4_s copyta4_s 0 sa 0 1
+xcopyta4 copyta4_d copyta4_d copyta4_s copyta4_s sky130_fd_pr__nfet_g5v0d10v5 L=4 W=1 nf=1
++ ad='0.29 * W' as='0.29 * W' pd='2 * (W + 0.29)' ps='2 * (W + 0.29)' nrd='0.29 / W' nrs='0.29 / W'
++ sa=0 sb=0 sd=0 mult=1 m=1
+
 .control
 set num_threads=1
-save v(pad) i(vforce) i(vmux) v(xdut.ga) v(x) v(sa) v(xdut.pa)
-save @m.xdut.xta4.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xta1.msky130_fd_pr__nfet_g5v0d10v5[id]
-save @m.xdut.xmpa.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xkpa1.msky130_fd_pr__pfet_g5v0d10v5[id]
-save @m.xdut.xkna2.msky130_fd_pr__nfet_g5v0d10v5[id]
+save v(pad) i(vforce) i(vmux) v(xdut.ga) v(x) v(sa) v(xdut.pa) i(ecopyma_d) i(ecopyta4_d)
 
 * Measure the leakage at 3.6 V
 echo "trigger: pad at 3.6 V"
 alter vforce dc 3.6
 op
 let ileak = 1e9 * abs(i(vforce))
-let ileakstack = 1e9 * abs(@m.xdut.xta4.msky130_fd_pr__nfet_g5v0d10v5[id])
+let ileakstack = 1e9 * abs(i(ecopyta4_d))
 set leak = "$&ileak"
 set leakstack = "$&ileakstack"
 
@@ -44,18 +64,17 @@ set leakstack = "$&ileakstack"
 echo "trigger: slow ramps and 1 V/us edge"
 * A reset drops the saved device currents, so they are saved again.
 reset
-save v(pad) i(vforce) i(vmux) v(xdut.ga) v(x) v(sa) v(xdut.pa)
-save @m.xdut.xta1.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xmpa.msky130_fd_pr__pfet_g5v0d10v5[id]
-save @m.xdut.xkpa1.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xkna2.msky130_fd_pr__nfet_g5v0d10v5[id]
+save v(pad) i(vforce) i(vmux) v(xdut.ga) v(x) v(sa) v(xdut.pa) i(ecopyma_d) i(ecopymb_d)
 tran 0.1u 2062u 0 0.5u
 let ipad = -i(vforce)
 let ineg = i(vforce)
-* Take the switch and the pad-side trigger devices out of the pad current, so
-* that what is left is the primary pair's own current. The PMOS report id as
-* source-to-drain current. RPA's half microampere is left in.
-let itrigger = @m.xdut.xta1.msky130_fd_pr__nfet_g5v0d10v5[id] + @m.xdut.xmpa.msky130_fd_pr__pfet_g5v0d10v5[id] + @m.xdut.xkpa1.msky130_fd_pr__pfet_g5v0d10v5[id] - @m.xdut.xkna2.msky130_fd_pr__nfet_g5v0d10v5[id]
-let iprimarypos = ipad - i(vmux) - itrigger
-let iprimaryneg = ineg + i(vmux) + itrigger
+* The primary pair's own current is 72 times the channel current of one copied
+* finger, of MA in the positive polarity and of MB in the negative. Each copy's
+* drain junction is then reversed, and RX and the junctions of X are left out.
+* The source that drives a copy's drain carries the current leaving that
+* drain, so the drain current is its negative.
+let iprimarypos = -72 * i(ecopyma_d)
+let iprimaryneg = -72 * i(ecopymb_d)
 
 * Measure the knee of each polarity
 meas tran vpos find v(pad) when ipad=1m rise=1 from=10u to=1010u
