@@ -89,19 +89,30 @@ proc describe {table record path} {
     set stressed [dict get $table stressed]
     set source [records::vector $tool $record v(stress) $path]
     set baseline [lindex $source 0]
-    set high -1e300
-    set low 1e300
+
+    # Split the source into pulses, each more than 1 V from the baseline
+    set pulses {}
+    set extreme 0.0
     foreach value $source {
-        if {$value > $high} { set high $value }
-        if {$value < $low} { set low $value }
+        set offset [expr {$value - $baseline}]
+        if {abs($offset) <= 1.0 || $offset * $extreme < 0} {
+            if {$extreme != 0.0} { lappend pulses $extreme }
+            set extreme 0.0
+        }
+        if {abs($offset) > 1.0 && abs($offset) > abs($extreme)} {
+            set extreme $offset
+        }
     }
-    set amplitude [expr {($high - $baseline) > ($baseline - $low) ? $high - $baseline : $low - $baseline}]
+    if {$extreme != 0.0} { lappend pulses $extreme }
+    if {[llength $pulses] == 0} {
+        records::fail $tool "$path holds no pulse of the stress source"
+    }
     set vdd [lindex [records::vector $tool $record [probes::node $table VDD $stressed] $path] 0]
     set vccd [lindex [records::vector $tool $record [probes::node $table VCCD $stressed] $path] 0]
     set select [lindex [records::vector $tool $record [probes::node $table SEL $stressed] $path] 0]
     set powered [expr {$vdd > 1.0}]
     set selected [expr {$powered && $vccd > 0.5 && $select > 0.5 * $vccd}]
-    return [dict create baseline $baseline amplitude $amplitude powered $powered selected $selected]
+    return [dict create baseline $baseline pulses $pulses powered $powered selected $selected]
 }
 
 # Pad voltage just before the pulse leaves its resting value, against that value
@@ -175,13 +186,14 @@ proc measure {table netlists folder cases} {
     for {set case 1} {$case <= $cases} {incr case} {
         set path [file join $folder stress_case$case.txt]
         set record [records::load $tool $path]
+        set error [rest_error $record $path $pad]
         set info [describe $table $record $path]
-        set label [format "case %d (%+.0f V from %.2f V, %s, %s)" $case [dict get $info amplitude] [dict get $info baseline] \
+        set amplitudes [lmap pulse [dict get $info pulses] {format "%+.0f V" $pulse}]
+        set label [format "case %d (%s from %.2f V, %s, %s)" $case [join $amplitudes " then "] [dict get $info baseline] \
             [expr {[dict get $info powered] ? "powered" : "unpowered"}] [expr {[dict get $info selected] ? "selected" : "deselected"}]]
         puts "stress: $label"
 
         # Take the pad, the mux input and the front end
-        set error [rest_error $record $path $pad]
         keep_worst rest $error [list $case]
         lassign [records::peak [records::vector $tool $record $pad $path]] pad_value
         keep_worst pad_peak $pad_value [list $case]

@@ -148,6 +148,22 @@ set described [folder described]
 write_case $described 1 [dict create stress [step 2.5 -1497.5] vdd 0 vccd 0 sel0 0]
 expect case_described $described 1 {} {{^stress: case 1 \(-1500 V from 2.50 V, unpowered, deselected\)$}}
 
+# Pulse of each polarity, described in their order
+proc pair {rest first second} {
+    global count
+    set values {}
+    for {set index 0} {$index < $count} {incr index} {
+        lappend values [expr {$index < 10 ? $rest : $index < 20 ? $first : $index < 25 ? $rest : $index < 35 ? $second : $rest}]
+    }
+    return $values
+}
+set paired [folder paired]
+write_case $paired 1 [dict create stress [pair 3.6 1503.6 -1496.4] sel0 1.8]
+expect case_pair $paired 1 {} {{^stress: case 1 \(\+1500 V then -1500 V from 3.60 V, powered, selected\)$}}
+set reversed [folder reversed]
+write_case $reversed 1 [dict create stress [pair 3.6 -1496.4 1503.6] sel0 1.8]
+expect case_pair_reversed $reversed 1 {} {{^stress: case 1 \(-1500 V then \+1500 V from 3.60 V, powered, selected\)$}}
+
 # Fewer records than cases
 expect_refusal missing_case "holds 2 case records, not 3" measure -table $table -netlists $cases -folder $known -cases 3
 
@@ -185,6 +201,11 @@ expect_refusal cut_line "holds 2 values" measure -table $table -netlists $cases 
 set early [folder early]
 write_case $early 1 [dict create stress 1500]
 expect_refusal no_rest "no resting stretch" measure -table $table -netlists $cases -folder $early -cases 1
+
+# Stress source that moves by less than a pulse
+set flat [folder flat]
+write_case $flat 1 [dict create stress [step 3.6 4.1]]
+expect_refusal no_pulse "holds no pulse" measure -table $table -netlists $cases -folder $flat -cases 1
 
 # Table that copies a finger of an unlisted device
 set bad_table [file join $work bad_table.txt]
