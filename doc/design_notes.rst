@@ -150,8 +150,7 @@ The trigger stack drives a current source in place of the gate, as in the origin
 
 The figures below come from the schematic netlists through `signoff sim` at each corner. The stress figures come from a copy of the first cut's stress bench whose probes of X and Y were moved to the new nets (xdut.xch0.x and xdut.xch0.y) and which also prints the trigger devices.
 
-============================================ ========== ========== ========== =======
-
+============================================ ========== ========== ========== ==============
 Figure                                       tt         ss_cold    ff_hot     Limit
 ============================================ ========== ========== ========== ==============
 Knee at 1 mA, positive / negative (V)        6.689 /    7.108 /    5.975 /    5.0 to 7.5
