@@ -8,7 +8,7 @@ PROBES := build/stress/probes.spice
 LOGIC := build/logic/bg_select.vvp
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists probes logic layout extracted png channel test unit signoff crossings trade clean
+.PHONY: all netlists probes logic logic_bench flow layout extracted png channel test unit signoff crossings trade clean
 
 all: netlists probes logic layout channel
 
@@ -58,6 +58,10 @@ doc/bg_clamp_layout.png: build/layout/bg_clamp.gds layout/bg_clamp_png.py
 $(LOGIC): rtl/bg_select.sv
 	@mkdir -p build/logic
 	iverilog -g2012 -o $@ $<
+
+# self-checking testbench and reset test of the select logic
+logic_bench:
+	tclsh scripts/logic.tcl -folder build/logic/bench
 
 # whole channel at typical, outside sign-off
 channel: netlists logic layout extracted
