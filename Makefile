@@ -1,6 +1,7 @@
 # Baobab-Guard build and test
 
 PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := bg_clamp bg_switch bg_lshift
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
@@ -62,6 +63,10 @@ $(LOGIC): rtl/bg_select.sv
 # self-checking testbench and reset test of the select logic
 logic_bench:
 	tclsh scripts/logic.tcl -folder build/logic/bench
+
+# select logic through the stock OpenROAD flow, into build/flow
+flow:
+	tclsh flow/run.tcl
 
 # whole channel at typical, outside sign-off
 channel: netlists logic layout extracted
