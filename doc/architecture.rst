@@ -64,24 +64,65 @@ The NMOS sits in its own p-well PWELL inside a deep n-well tied to VWELL. PWELL 
 
 bg_lshift shifts each select bit from VCCD to VDD with a cross-coupled latch of 5 V devices, driven from two inverters on VCCD. A detector pulls the latch to the off state while VCCD is absent, with VDD up or not. OUT and OUTB are both taken from one latch node, so that deselect is the fastest edge. bg_select registers the channel address, decodes it one-hot and inserts one clock cycle with every channel off whenever the channel changes. A mask forces every select low while more than one register bit is set, which can only happen before the first reset.
 
+Select logic
+------------
+
+bg_select is a small synchronous block on VCCD. It takes a channel number and an enable from the front end's sequencer and drives the four select pins of the level shifters. Every select flip-flop has an asynchronous reset.
+
+======== ========= ===== =====================================================
+Port     Direction Width Function
+======== ========= ===== =====================================================
+clk      input     1     Clock from the front end's sequencer, 4 MHz
+rst_n    input     1     Asynchronous reset, active low, clears every select
+en       input     1     High to select channel ch, low to turn every channel off
+ch       input     2     Channel number
+sel      output    4     One-hot select, sel[k] selects PADk through bg_lshift
+======== ========= ===== =====================================================
+
+On each rising edge the register loads the request (the one-hot code of ch while en is high, else all off), except when a channel is on and the request differs from it. The register is then cleared. A change from channel 1 to channel 2 therefore gives channel 1, exactly one cycle with every channel off, then channel 2. Turning a channel on from the all-off state, or off with en low, takes one edge. A register state with more than one bit set can only exist before the first reset, and a mask holds sel at zero while it lasts. The next edge clears it. For co-simulation in the channel bench, bg_select_cosim flattens the ports into one 5-bit input vector (clk, rst_n, en, ch[1], ch[0], most significant bit first) and the 4-bit sel vector, because d_cosim maps its vectors by bit position.
+
+The channel bench clocks the logic at 50 MHz to keep its transient short. Its co-simulation has no gate delays, so that rate says nothing about timing.
+
+Testbench and reset test
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The self-checking testbench (tb/bg_select_tb.sv) drives bg_select in Icarus beside a reference model. The model keeps the channel that is on as a number and is written from the behaviour above, not from the RTL. It checks the following on every cycle after the first reset:
+
+- no select bit is unknown, and at most one is high,
+- sel equals the model's select,
+- sel never moves from one channel to another without an all-off cycle,
+- a change of channel that was requested while a channel was on, and held until the new channel came on, shows exactly one all-off cycle.
+
+The last two checks do not use the model, so an error shared by the model and the RTL cannot hide a make-before-break. The directed part runs every pair of channels, enable low with the channel moving underneath, a request moved during the all-off cycle, a reset with a channel on and one in the middle of a change, and each of the 11 register states with two or more bits set, forced between two edges. Random requests from the fixed seed 20251223 then follow until 20,000 cycles have been checked. Each is held for 1 to 6 cycles, 13% of them have enable low, and 2% are a reset. The testbench counts how often each kind of sequence occurred and adds a failure for any kind that never did. It prints `failures = N`.
+
+The reset test (tb/bg_select_reset_tb.sv) starts with every input and register unknown. It asserts reset while the clock, en and ch are still unknown, runs the clock through reset, releases reset with en low and ch unknown, selects channel 2, and drops en again with ch unknown. It samples every output bit twice a cycle over 18 cycles and counts each x or z. The test runs twice, on the RTL and on a netlist that Yosys maps onto sky130_fd_sc_hd cells, simulated with the PDK's functional cell models. Note that Icarus takes the else branch of an if whose condition is unknown, so the RTL alone can settle an unreset register to a known value. The cell models propagate the unknown instead. The bench prints `reset_unknowns = N`, the sum over both runs.
+
+scripts/logic.tcl compiles and runs both tests and is the command of the logic bench. It stops with an error and prints no figure when a compile or a run fails, when a test stops before `$finish`, or when a count is missing, repeated or not a whole number. You run it with `make logic_bench`, or through the sign-off tool as the bench logic.
+
+Flow
+~~~~
+
+flow/run.tcl takes bg_select through the stock OpenROAD flow scripts (platform sky130hd) from flow/config.mk and flow/constraint.sdc, in a work folder build/flow that it empties first. You run it with `make flow`, and it takes about one minute. The flow repairs timing at two Liberty corners of the PDK, slow (ss, 1.60 V, 100 C) and fast (ff, 1.95 V, -40 C), with a hold margin of 0.1 ns. Each lies at or beyond the ends of the VCCD range (1.6 V to 1.95 V) and of the 0 C to 85 C range. The constraints are a 250 ns clock with 0.5 ns uncertainty, input and output delays of 50 ns (20% of the period), a buf_2 driver on every input, 20 fF on every select output, and a timing derate of 5% (0.95 early, 1.05 late). A select changes at most once per sample of the front end, which samples at a few kHz, so a 4 MHz clock is ample. The die is fixed at 60 um by 60 um, because the core of a few dozen cells would be narrower than the pitch of the platform's power straps.
+
+After the flow, flow/slack.tcl reads the final database and its parasitics, extracted by OpenRCX, with both corners and the project's own constraints, and reports the worst setup and hold slack of each corner. The script prints the worst of each over the two corners. Its route_violations figure is the sum of the detailed router's remaining DRC violations, the nets with an antenna violation, and the signal nets of the final database that have no wire. The flow's own `make lvs` does not work as installed and is not run, and the flow's GDS is not checked by DRC or LVS in this project. The parasitics come from the platform's single extraction corner, so the two corners differ in their cells only.
+
+The table gives the results of `signoff sim signoff/baobab_guard.toml logic flow --corner tt --samples 0` on the commit "Run the select logic through the stock OpenROAD flow at the slow and fast corners, as the flow bench". The logic figures come from the RTL and the mapped cells, and the flow figures from the routed layout with extracted parasitics.
+
+============================================= ==================== ============
+Figure                                        Result               Limit
+============================================= ==================== ============
+Testbench failures                            0                    0
+Unknown output bits after reset (RTL, gates)  0                    0
+Routing violations (DRC, antenna, unrouted)   0                    0
+Worst setup slack                             195.08 ns (slow)     at least 0
+Worst hold slack                              0.111 ns (fast)      at least 0
+============================================= ==================== ============
+
+The routed block holds 74 cells with 480 um2 of cell area, 20% of the core. They are 4 flip-flops, 25 logic gates, 3 clock buffers and 12 buffers that the flow inserted at the ports and for hold, and the rest are tap cells. After clock tree synthesis the flow found 4 hold endpoints below its margin of 0.1 ns and inserted 4 delay cells. The worst hold path now runs from one select flip-flop to another at the fast corner.
+
 Budgets
 -------
 
-Item                          Design                         Budget
-============================= ============================== =====================================
-MA, MB                        72 x 50 um, L 1 um             0.28 mA/um at 1 A
-Trigger knee at 1 mA          about 6.7 V at tt              5.0 V to 7.5 V at every corner
-Pad at +1 A and -1 A          from 0 V, 2.5 V and 3.6 V      at most 10.5 V
-Secondary                     MC, MD 200 um, L 1, 3.6 pF     MUXIN at most 6.5 V
-Leakage at 3.6 V, 85 C, ff    MA and MB about 20 nA,         50 nA in all
-                              trigger under 10 nA, MC and
-                              MD about 1 nA, switch 7 nA
-SFDR, 1 V amplitude           harmonic at most 100 uV        80 dB
-Switch on-resistance          66 to 174 Ohm at ss_cold       at most 200 Ohm over 0.5 V to 2.5 V
-Gate oxide under the stress   every probed device            the project's 100 ns limit
-Static current, tt            level shifters and logic       1 uA
-============================= ============================== =====================================
-=======
 ============================= ============================ =====================================
 Item                          Design                       Budget
 ============================= ============================ =====================================
@@ -124,9 +165,13 @@ sfdr      2 Vpp 10 kHz at 1.5 V, one settling and   sfdr_db
 idle      power-up, select, settle                  supply_na
 channel   bg_select in d_cosim, both power-up       select_error_v
           orders, each channel in turn
+logic     bg_select in Icarus, testbench and reset  failures, reset_unknowns (no SPICE corner)
+          test (not a deck)
+flow      bg_select through the OpenROAD flow       route_violations, setup_slack_ns,
+          (not a deck)                              hold_slack_ns (no SPICE corner)
 ========= ========================================= ===============================================
 
 Drawn cell and later parts
 --------------------------
 
-The clamp cell with its trigger and secondary is drawn in Magic Tcl, symmetric for both polarities. MA and MB fingers alternate in the one p-well X and share the X sources, and the two triggers, MIMs and gate resistors mirror each other about one axis. A configuration of kind analog (signoff/bg_clamp.toml) checks its DRC and LVS and judges the extracted cell alone (capacitance only) in the clamp_stress bench. Its extracted netlist is meant to replace the schematic in every bench of the whole channel. That step is open, because the stress bench's probe finger copies lose convergence on the extraction, so the whole channel still runs on the clamp schematic. A Verilog-A model of bg_clamp, compiled with OpenVAF, takes its parameters from block simulations at the same corner, carries the stepped pulse sweep from 0.1 A to 2 A, and must agree with the extracted transistors within 0.5 V on the peak pad voltage at 1 A and typical. bg_select gets a self-checking testbench, a reset test and the stock OpenROAD flow on sky130hd. Until each is built it stands in signoff/pending.
+The clamp cell with its trigger and secondary is drawn in Magic Tcl, symmetric for both polarities. MA and MB fingers alternate in the one p-well X and share the X sources, and the two triggers, MIMs and gate resistors mirror each other about one axis. A configuration of kind analog (signoff/bg_clamp.toml) checks its DRC and LVS and judges the extracted cell alone (capacitance only) in the clamp_stress bench. Its extracted netlist is meant to replace the schematic in every bench of the whole channel. That step is open, because the stress bench's probe finger copies lose convergence on the extraction, so the whole channel still runs on the clamp schematic. A Verilog-A model of bg_clamp, compiled with OpenVAF, takes its parameters from block simulations at the same corner, carries the stepped pulse sweep from 0.1 A to 2 A, and must agree with the extracted transistors within 0.5 V on the peak pad voltage at 1 A and typical. The select logic has its testbench, reset test and flow (see Select logic).

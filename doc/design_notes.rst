@@ -208,3 +208,8 @@ X junction stand-in stalled the channel bench
 ---------------------------------------------
 
 The first full sign-off run with the two-stage trigger stopped the channel bench at 0.73 us, during the VDD ramp, with "timestep too small" at the internal node of one n+ to p-well piece of the X junction in an idle channel. The same stand-in had already stalled the stress transient at Y. X now uses the p+ to n-well stand-in sized for the capacitance of the p-well junction, as Y does. It conducts far less forward current than the real junction, which the deep n-well between the well and its ring holds to a few milliamperes anyway, so MB carries the positive stress current in both models.
+
+Unknown register hidden on the RTL
+----------------------------------
+
+A copy of bg_select whose register had no reset gave only 4 unknown output bits in the Icarus reset test on the RTL, all from the one sample taken before the clock started. From the first clock edge on, Icarus took the else branch of each if whose condition was unknown, and the register settled to all off although nothing had reset it. A later sample alone would have passed the copy. The reset test now also runs on a netlist that Yosys maps onto sky130_fd_sc_hd cells, whose functional models carry the unknown through the logic. The same copy gives 36 unknown output bits there.

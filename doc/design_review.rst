@@ -143,8 +143,8 @@ The plan of Baobab-Guard was read by reviewers who had no part in it and saw onl
      - minor
      - The one-hot select register powers up at random, and before reset two bits could join two electrodes.
      - A mask forces every select low whenever more than one register bit is set.
-     - channel bench; logic bench later
-     - select_error_v 0.050 mV at tt and 0.058 mV at ss_cold (channel, schematic). A masked two-bit state was checked in an Icarus run outside the benches; the logic testbench comes later.
+     - channel bench, logic bench (every register state with two or more bits set)
+     - select_error_v 0.050 mV at tt and 0.058 mV at ss_cold (channel, schematic). failures 0 with all 11 such states forced between two edges (logic, RTL)
    * - V2
      - serious
      - A stress on the selected pad reaches the front end and the other electrodes, and no row judged it. From 3.6 V with channel 0 selected AOUT reaches 5.51 V, a negative pulse takes it to -2.03 V, and the deselected switches pass about 90 uA into each idle electrode, which falls to -0.90 V.

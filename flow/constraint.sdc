@@ -2,7 +2,7 @@
 
 current_design bg_select
 
-# Clock of 4 MHz
+# Define a 4 MHz clock
 # The select changes at most once per sample of the front end, which samples
 # each electrode at a few kHz, so a 250 ns period leaves ample room.
 set period 250.0
@@ -10,7 +10,7 @@ create_clock -name clk -period $period [get_ports clk]
 set_clock_uncertainty 0.5 [get_clocks clk]
 set_clock_transition 1.0 [get_clocks clk]
 
-# Inputs from the front-end sequencer and outputs to the level shifters
+# Time the inputs from the sequencer and the outputs to the level shifters
 set_input_delay [expr {0.2 * $period}] -clock clk [get_ports {rst_n en ch[*]}]
 set_output_delay [expr {0.2 * $period}] -clock clk [get_ports {sel[*]}]
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [get_ports {clk rst_n en ch[*]}]

@@ -32,10 +32,15 @@ The whole-channel rows come from `signoff run signoff/baobab_guard.toml` in `.ci
 | Channel selection error, every corner | at most 5 mV | 0.098 mV | 0.110 mV (ss_cold) | schematic | met |
 | Gate oxide of every 5 V device under the stress (project row) | at most 7.5 V | 7.25 V | 7.59 V (ss_cold) | schematic | open, missed |
 | Model against extracted clamp, peak pad voltage at 1 A | at most 0.5 V | | | | open, not built |
-| Select logic testbench failures and reset unknowns | 0 | | | | open, not built |
-| Routing violations and slack of the select logic | 0, at least 0 ns | | | | open, not built |
+| Select logic testbench failures | 0 | 0 | no SPICE corner | RTL | met |
+| Unknown select outputs after reset | 0 | 0 | no SPICE corner | RTL and mapped cells | met |
+| Routing violations of the select logic | 0 | 0 | 0 (slow and fast) | routed layout | met |
+| Setup slack of the select logic, 5% derate | at least 0 ns | | 195.08 ns (slow) | routed layout, extracted | met |
+| Hold slack of the select logic, 5% derate | at least 0 ns | | 0.111 ns (fast) | routed layout, extracted | met |
 | Stretch: trigger voltages match | at most 0.3 V | 4.8 mV | 39 mV (tt mismatch) | schematic | met |
 | Stretch: SFDR | at least 90 dB | 99.6 dB | 89.5 dB (ss_cold) | schematic | missed |
+
+The select logic rows come from `signoff sim signoff/baobab_guard.toml logic flow --corner tt --samples 0` (commit "Run the select logic through the stock OpenROAD flow at the slow and fast corners, as the flow bench"). The logic bench runs in Icarus and the flow bench times its own slow and fast Liberty corners, so neither has a SPICE corner ([doc/architecture.rst](doc/architecture.rst), section Select logic).
 
 The oxide row is missed only when a -1 A pulse follows a +1 A pulse within 170 ns (stress case 15), where the blocking device TA1 of the trigger holds 7.59 V between gate and source at ss_cold. Every single pulse keeps every oxide at or below 6.9 V. Under the stress MA carries at most 0.27 mA/um of channel current and 0.16 mA/um of impact-ionisation current, AOUT swings between -2.17 V and +5.84 V, and the idle pads move by at most 0.31 V (same run). The switch on-resistance is 68 Ohm to 173 Ohm over 0.5 V to 2.5 V at ss_cold (the ron bench, `signoff sim signoff/baobab_guard.toml ron --corner ss_cold`, which no locked row uses). `make crossings` ran every shortest bench at the crossings of the corners and met every row there ([doc/crossings.rst](doc/crossings.rst)). The trade between the knee at ss_cold and the leakage at ff_hot of every trigger arrangement tried is plotted by `make trade` into [doc/trade/trade.png](doc/trade/trade.png) from the recorded figures in doc/trade/trade.csv.
 
@@ -61,7 +66,7 @@ The plan of the design is in [doc/architecture.rst](doc/architecture.rst), the r
 
 ## Building and testing
 
-You need the SKY130 PDK under `$PDK_ROOT` (sky130A), xschem, ngspice with the XSPICE code models and Icarus co-simulation (ivlng), Icarus Verilog, Magic, Netgen, KLayout, Tcl 8.6 with tcllib, and `signoff`, the project's sign-off tool. Then:
+You need the SKY130 PDK under `$PDK_ROOT` (sky130A), xschem, ngspice with the XSPICE code models and Icarus co-simulation (ivlng), Icarus Verilog, Yosys, OpenROAD with the OpenROAD flow scripts in `$FLOW_HOME`, Magic, Netgen, KLayout, Tcl 8.6 with tcllib, and `signoff`, the project's sign-off tool. Then:
 
 ```
 make
@@ -73,6 +78,8 @@ make test
 ```
 signoff sim signoff/baobab_guard.toml stress --corner tt
 ```
+
+`make logic_bench` runs the testbench and the reset test of the select logic, and `make flow` takes it through the OpenROAD flow into build/flow in about a minute.
 
 `make trade` redraws the plot of the trigger arrangements and needs matplotlib from PyPI (set PYTHON to an interpreter that has it).
 
@@ -89,5 +96,7 @@ The corners are tt (3.3 V, 27 C), ss_cold (3.0 V, 0 C, high resistance and capac
 | sfdr | [benches/sfdr.sp](benches/sfdr.sp) | 2 Vpp 10 kHz tone at 1.5 V through 10 kOhm, eight coherent periods, spectrum by [scripts/sfdr.tcl](scripts/sfdr.tcl) |
 | idle | [benches/idle.sp](benches/idle.sp) | Power-up, select, settle, static current of VDD and VCCD |
 | channel | [benches/channel.sp](benches/channel.sp) | bg_select in Icarus through d_cosim, both power-up orders, each channel selected in turn, measured by [scripts/select_error.tcl](scripts/select_error.tcl) |
+| logic | [scripts/logic.tcl](scripts/logic.tcl) | The self-checking testbench [tb/bg_select_tb.sv](tb/bg_select_tb.sv) and the reset test [tb/bg_select_reset_tb.sv](tb/bg_select_reset_tb.sv) in Icarus, the reset test on the RTL and on mapped sky130_fd_sc_hd cells |
+| flow | [flow/run.tcl](flow/run.tcl) | bg_select through the stock OpenROAD flow on sky130hd, then the worst slack of the routed block at the slow and fast corners by [flow/slack.tcl](flow/slack.tcl) |
 
-Every bench drives the pads through 10 kOhm, loads AOUT with a 5 pF kit MIM and drives the select pins from sky130_fd_sc_hd__buf_2 cells on VCCD. The switch and level shifter schematics carry junction areas and estimated wire loads. The clamp schematic carries junction areas only, because its wire loads left it once the cell was drawn (LVS admits no ideal element), so the whole-channel rows run without the clamp's wiring capacitance (2.3 pF from X to VSS and 1.0 pF from PAD to X in the extraction), which only the clamp cell row sees. The well junctions are PDK diode stand-ins without the PDK's internal series resistance, and the p-well of the primary pair has an estimated tap resistance (see the design notes).
+Every SPICE bench drives the pads through 10 kOhm, loads AOUT with a 5 pF kit MIM and drives the select pins from sky130_fd_sc_hd__buf_2 cells on VCCD. The switch and level shifter schematics carry junction areas and estimated wire loads. The clamp schematic carries junction areas only, because its wire loads left it once the cell was drawn (LVS admits no ideal element), so the whole-channel rows run without the clamp's wiring capacitance (2.3 pF from X to VSS and 1.0 pF from PAD to X in the extraction), which only the clamp cell row sees. The well junctions are PDK diode stand-ins without the PDK's internal series resistance, and the p-well of the primary pair has an estimated tap resistance (see the design notes).
