@@ -32,9 +32,9 @@ The whole-channel rows come from `signoff run signoff/baobab_guard.toml` in `.ci
 | Channel selection error, every corner | at most 5 mV | 0.098 mV | 0.110 mV (ss_cold) | schematic | met |
 | Gate oxide of every 5 V device under the stress (project row) | at most 7.5 V | 7.25 V | 7.59 V (ss_cold) | schematic | open, missed |
 | Model against extracted clamp, peak pad voltage at 1 A | at most 0.5 V | | | | open, not built |
-| Select logic testbench failures | 0 | 0 | no SPICE corner | RTL | met |
-| Unknown select outputs after reset | 0 | 0 | no SPICE corner | RTL and mapped cells | met |
-| Routing violations of the select logic | 0 | 0 | 0 (slow and fast) | routed layout | met |
+| Select logic testbench failures | 0 | | 0 (Icarus, no corner) | RTL | met |
+| Unknown select outputs after reset | 0 | | 0 (Icarus, no corner) | RTL and mapped cells | met |
+| Routing violations of the select logic | 0 | | 0 (slow and fast) | routed layout | met |
 | Setup slack of the select logic, 5% derate | at least 0 ns | | 195.08 ns (slow) | routed layout, extracted | met |
 | Hold slack of the select logic, 5% derate | at least 0 ns | | 0.111 ns (fast) | routed layout, extracted | met |
 | Stretch: trigger voltages match | at most 0.3 V | 4.8 mV | 39 mV (tt mismatch) | schematic | met |
