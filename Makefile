@@ -1,6 +1,7 @@
 # Baobab-Guard build and test
 
 PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := bg_clamp bg_switch bg_lshift
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
@@ -8,7 +9,7 @@ PROBES := build/stress/probes.spice
 LOGIC := build/logic/bg_select.vvp
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists probes logic layout extracted png channel test unit signoff crossings trade clean
+.PHONY: all netlists probes logic logic_bench flow layout extracted png channel test unit signoff crossings trade clean
 
 all: netlists probes logic layout channel
 
@@ -58,6 +59,14 @@ doc/bg_clamp_layout.png: build/layout/bg_clamp.gds layout/bg_clamp_png.py
 $(LOGIC): rtl/bg_select.sv
 	@mkdir -p build/logic
 	iverilog -g2012 -o $@ $<
+
+# self-checking testbench and reset test of the select logic
+logic_bench:
+	tclsh scripts/logic.tcl -folder build/logic/bench
+
+# select logic through the stock OpenROAD flow, into build/flow
+flow:
+	tclsh flow/run.tcl
 
 # whole channel at typical, outside sign-off
 channel: netlists logic layout extracted
