@@ -16,6 +16,9 @@ itest aout 0 100u
 .control
 dc vmux 0.4 2.6 0.05
 let ron = (v(muxin) - v(aout)) / 100u
+set wr_singlescale
+set wr_vecnames
+wrdata ron_sweep.txt ron
 meas dc ron_max_ohm max ron from=0.5 to=2.5
 meas dc ron_min_ohm min ron from=0.5 to=2.5
 meas dc ron_mid_ohm find ron at=1.5

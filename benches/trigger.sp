@@ -68,6 +68,12 @@ save v(pad) i(vforce) i(vmux) v(xdut.ga) v(x) v(sa) v(xdut.pa) i(ecopyma_d) i(ec
 tran 0.1u 2062u 0 0.5u
 let ipad = -i(vforce)
 let ineg = i(vforce)
+
+* Write the ramps for the datasheet's I-V plot
+set wr_singlescale
+set wr_vecnames
+wrdata trigger_ramps.txt pad vforce#branch
+
 * The primary pair's own current is 72 times the channel current of one copied
 * finger, of MA in the positive polarity and of MB in the negative. Each copy's
 * drain junction is then reversed, and RX and the junctions of X are left out.
