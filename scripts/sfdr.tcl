@@ -10,11 +10,11 @@ proc fail {message} {
 }
 
 proc usage {} {
-    fail "usage: sfdr.tcl ?-file PATH? ?-frequency HZ? ?-cycles N? ?-minimum_tone VOLTS?"
+    fail "usage: sfdr.tcl ?-file PATH? ?-frequency HZ? ?-cycles N? ?-minimum_tone VOLTS? ?-spectrum PATH?"
 }
 
 # Take the options
-set options [dict create -file "" -frequency 10e3 -cycles 8 -minimum_tone 0.5]
+set options [dict create -file "" -frequency 10e3 -cycles 8 -minimum_tone 0.5 -spectrum ""]
 if {[llength $argv] % 2} {
     usage
 }
@@ -145,6 +145,25 @@ if {$amplitude < $minimum_tone} {
 }
 if {$spur == 0.0} {
     fail "the spectrum has no spur above zero, so the record cannot be a simulated waveform"
+}
+
+# Write the spectrum relative to the tone, for the datasheet's plot
+# A bin of exactly zero has no logarithm, so levels stop at -300 dBc.
+set spectrum_path [dict get $options -spectrum]
+if {$spectrum_path ne ""} {
+    set lines [list "bin frequency_hz level_dbc"]
+    for {set bin 1} {$bin < [llength $magnitudes]} {incr bin} {
+        set level [expr {20.0 * log10(max([lindex $magnitudes $bin] / $fundamental, 1e-15))}]
+        lappend lines [format "%d %.6e %.3f" $bin [expr {$bin / ($kept * $step)}] $level]
+    }
+    if {[catch {
+        set channel [open $spectrum_path w]
+        puts $channel [join $lines \n]
+        close $channel
+    } message]} {
+        fail "cannot write the spectrum to $spectrum_path: $message"
+    }
+    puts "sfdr: wrote [expr {[llength $lines] - 1}] bins to $spectrum_path"
 }
 
 # Report

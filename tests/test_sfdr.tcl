@@ -156,4 +156,61 @@ replace_line $path 300 {
 }
 expect_refusal uneven_samples "not uniform" -file $path
 
+# Level of each bin in a written spectrum, keyed by bin, with its frequency
+proc read_spectrum {path} {
+    set channel [open $path r]
+    set lines [split [string trim [read $channel]] \n]
+    close $channel
+    set levels [dict create header [lindex $lines 0]]
+    foreach line [lrange $lines 1 end] {
+        lassign $line bin frequency level
+        dict set levels $bin [list $frequency $level]
+    }
+    return $levels
+}
+
+# Spectrum of two known spurs, relative to the tone
+set path [write_record [file join $work spectrum.txt] spurs {16 3.1622776601683794e-4 24 5.623413251903491e-5}]
+set spectrum [file join $work spectrum_levels.txt]
+lassign [run_script -file $path -spectrum $spectrum] status output
+if {$status != 0 || ![file exists $spectrum]} {
+    report spectrum_known_spurs 0 "exit $status, no spectrum: $output"
+} else {
+    set levels [read_spectrum $spectrum]
+    set problems {}
+    if {[dict get $levels header] ne "bin frequency_hz level_dbc"} {
+        lappend problems "header '[dict get $levels header]'"
+    }
+    if {[dict size $levels] != 513} {
+        lappend problems "[expr {[dict size $levels] - 1}] bins, not 512"
+    }
+    foreach {bin frequency level} {8 10e3 0.0 16 20e3 -70.0 24 30e3 -85.0 512 640e3 -300.0} {
+        if {![dict exists $levels $bin]} {
+            lappend problems "no bin $bin"
+            continue
+        }
+        lassign [dict get $levels $bin] read_frequency read_level
+        if {abs($read_frequency - $frequency) > 1e-3 * $frequency} {
+            lappend problems "bin $bin at $read_frequency Hz, not $frequency Hz"
+        }
+        if {$level > -300.0 && abs($read_level - $level) > 0.01} {
+            lappend problems "bin $bin at $read_level dBc, not $level dBc"
+        }
+        if {$level == -300.0 && $read_level > -200.0} {
+            lappend problems "bin $bin at $read_level dBc, not far below every spur"
+        }
+    }
+    report spectrum_known_spurs [expr {[llength $problems] == 0}] [join $problems ", "]
+}
+
+# Refused record leaves no spectrum behind
+set path [write_record [file join $work wrong_bin_spectrum.txt] tone_bin 9 spurs {27 1e-4}]
+set spectrum [file join $work refused_levels.txt]
+expect_refusal spectrum_refused_record "larger than the tone" -file $path -spectrum $spectrum
+report spectrum_refused_record_no_file [expr {![file exists $spectrum]}] "$spectrum was written"
+
+# Spectrum that cannot be written
+set path [write_record [file join $work unwritable.txt] spurs {24 1e-4}]
+expect_refusal spectrum_unwritable "cannot write the spectrum" -file $path -spectrum [file join $work absent folder levels.txt]
+
 file delete -force $work
