@@ -9,7 +9,7 @@ PROBES := build/stress/probes.spice
 LOGIC := build/logic/bg_select.vvp
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists probes logic logic_bench flow layout extracted png channel test unit signoff crossings trade clean
+.PHONY: all netlists probes logic logic_bench flow layout extracted png channel test unit signoff crossings trade datasheet clean
 
 all: netlists probes logic layout channel
 
@@ -96,3 +96,27 @@ trade: doc/trade/trade.png
 
 doc/trade/trade.png: doc/trade/trade.csv doc/trade/trade.py
 	$(PYTHON) doc/trade/trade.py doc/trade/trade.csv $@
+
+# datasheet plots, outside CI, one simulation at a time
+SHEET_PYTHON := build/venv/bin/python
+SHEET_RUNS := build/signoff
+SHEET_SIM := signoff sim signoff/baobab_guard.toml
+SHEET_OPTIONS := --samples 0 -j 1
+
+$(SHEET_PYTHON):
+	python3 -m venv build/venv
+	build/venv/bin/pip install matplotlib numpy
+
+datasheet: netlists probes logic layout extracted $(SHEET_PYTHON)
+	$(SHEET_SIM) trigger --corner tt $(SHEET_OPTIONS) --out $(SHEET_RUNS)/sheet_trigger
+	$(SHEET_SIM) leakage --corner tt $(SHEET_OPTIONS) --out $(SHEET_RUNS)/sheet_leakage
+	$(SHEET_SIM) ron --corner tt,ss_cold,ff_hot $(SHEET_OPTIONS) --out $(SHEET_RUNS)/sheet_ron
+	$(SHEET_SIM) sfdr --corner tt $(SHEET_OPTIONS) --out $(SHEET_RUNS)/sheet_sfdr
+	signoff sim doc/plots/datasheet.toml release --corner tt $(SHEET_OPTIONS) --out $(SHEET_RUNS)/sheet_release
+	tclsh scripts/sfdr.tcl -file $(SHEET_RUNS)/sheet_sfdr/spec/sfdr/tt/sfdr_record.txt -spectrum $(SHEET_RUNS)/sheet_sfdr/spectrum.txt
+	$(SHEET_PYTHON) doc/plots/datasheet.py --out doc/plots \
+	  --trigger $(SHEET_RUNS)/sheet_trigger/spec/trigger/tt \
+	  --leakage $(SHEET_RUNS)/sheet_leakage/spec/leakage/tt_temp_85 \
+	  --ron $(SHEET_RUNS)/sheet_ron/spec/ron \
+	  --spectrum $(SHEET_RUNS)/sheet_sfdr/spectrum.txt \
+	  --release $(SHEET_RUNS)/sheet_release/spec/release/tt
