@@ -212,3 +212,8 @@ Unknown register hidden on the RTL
 ----------------------------------
 
 A copy of bg_select whose register had no reset gave only 4 unknown output bits in the Icarus reset test on the RTL, all from the one sample taken before the clock started. From the first clock edge on, Icarus took the else branch of each if whose condition was unknown, and the register settled to all off although nothing had reset it. A later sample alone would have passed the copy. The reset test now also runs on a netlist that Yosys maps onto sky130_fd_sc_hd cells, whose functional models carry the unknown through the logic. The same copy gives 36 unknown output bits there.
+
+wrdata names a vector as it is written
+--------------------------------------
+
+The release bench first wrote its records with ``wrdata release_positive.txt v(pad) ...``, and the header then read v(pad), so the shared record reader, which looks v(pad) up under pad, refused them. wrdata names each vector exactly as the command gives it, and a bare node name or source#branch only when the command uses that form. The release, trigger and ron benches now write bare node names and source#branch, as the leakage and stress benches do.

@@ -16,7 +16,7 @@ The clamp follows the low-trigger dual-direction circuit of Wang and Tsay ("An O
 
 ## Results
 
-The whole-channel rows come from `signoff run signoff/baobab_guard.toml` in `.ci/run` on a clean clone (commit "Share option, folder and count parsing of the measurement scripts in records.tcl"), on the schematic netlists of the three leaf cells, at the corners tt, ss_cold and ff_hot. The clamp cell is drawn and passes DRC and LVS, and its own row comes from `signoff run signoff/bg_clamp.toml` on the extracted cell (SIGNOFF PASS). The whole channel does not run on the extracted clamp yet, and that item is open. Rows marked open are listed with their reason in [signoff/pending](signoff/pending).
+The whole-channel rows come from `signoff run signoff/baobab_guard.toml` in `.ci/run` on a clean clone (commit "Share option, folder and count parsing of the measurement scripts in records.tcl"), on the schematic netlists of the three leaf cells, at the corners tt, ss_cold and ff_hot. The clamp cell is drawn and passes DRC and LVS, and its own row comes from `signoff run signoff/bg_clamp.toml` on the extracted cell (SIGNOFF PASS). Rows marked open are listed with their reason in [signoff/pending](signoff/pending). The [datasheet](doc/datasheet.rst) gives every row at each corner from a later sign-off run of the whole channel on the extracted clamp, with the run and the netlist of each figure, and the plots of the trigger, the leakage, the on-resistance, the spectrum and the release after a pulse.
 
 | Row | Limit | tt | Worst (corner) | Netlist | Status |
 |---|---|---|---|---|---|
@@ -83,6 +83,8 @@ signoff sim signoff/baobab_guard.toml stress --corner tt
 
 `make trade` redraws the plot of the trigger arrangements and needs matplotlib from PyPI (set PYTHON to an interpreter that has it).
 
+`make datasheet` runs the benches behind the datasheet plots one at a time (about 20 minutes), creates a virtual environment in build/venv with matplotlib and numpy from PyPI, and redraws the plots in doc/plots.
+
 The corners are tt (3.3 V, 27 C), ss_cold (3.0 V, 0 C, high resistance and capacitance) and ff_hot (3.6 V, 85 C, low resistance and capacitance), with VCCD at 1.8 V, 1.6 V and 1.95 V. The leakage row runs at 85 C at every corner.
 
 ## Benches
@@ -98,5 +100,6 @@ The corners are tt (3.3 V, 27 C), ss_cold (3.0 V, 0 C, high resistance and capac
 | channel | [benches/channel.sp](benches/channel.sp) | bg_select in Icarus through d_cosim, both power-up orders, each channel selected in turn, measured by [scripts/select_error.tcl](scripts/select_error.tcl) |
 | logic | [scripts/logic.tcl](scripts/logic.tcl) | The self-checking testbench [tb/bg_select_tb.sv](tb/bg_select_tb.sv) and the reset test [tb/bg_select_reset_tb.sv](tb/bg_select_reset_tb.sv) in Icarus, the reset test on the RTL and on mapped sky130_fd_sc_hd cells |
 | flow | [flow/run.tcl](flow/run.tcl) | bg_select through the stock OpenROAD flow on sky130hd, then the worst slack of the routed block at the slow and fast corners by [flow/slack.tcl](flow/slack.tcl) |
+| release | [benches/release.sp](benches/release.sp) | The extracted bg_clamp alone from a pad resting at 3.6 V, +1 A and -1 A, then 6 us of recovery, measured by [scripts/release.tcl](scripts/release.tcl) (configuration doc/plots/datasheet.toml, for the datasheet only) |
 
 Every SPICE bench drives the pads through 10 kOhm, loads AOUT with a 5 pF kit MIM and drives the select pins from sky130_fd_sc_hd__buf_2 cells on VCCD. The switch and level shifter schematics carry junction areas and estimated wire loads. The clamp schematic carries junction areas only, because its wire loads left it once the cell was drawn (LVS admits no ideal element), so the whole-channel rows run without the clamp's wiring capacitance (2.3 pF from X to VSS and 1.0 pF from PAD to X in the extraction), which only the clamp cell row sees. The well junctions are PDK diode stand-ins without the PDK's internal series resistance, and the p-well of the primary pair has an estimated tap resistance (see the design notes).
