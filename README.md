@@ -83,7 +83,7 @@ signoff sim signoff/baobab_guard.toml stress --corner tt
 
 `make trade` redraws the plot of the trigger arrangements and needs matplotlib from PyPI (set PYTHON to an interpreter that has it).
 
-`make datasheet` runs the benches behind the datasheet plots one at a time (about 20 minutes), creates a virtual environment in build/venv with matplotlib and numpy from PyPI, and redraws the plots in doc/plots.
+`make datasheet` runs the benches behind the datasheet plots one at a time (about 15 minutes), creates a virtual environment in build/venv with matplotlib and numpy from PyPI, and redraws the plots in doc/plots.
 
 The corners are tt (3.3 V, 27 C), ss_cold (3.0 V, 0 C, high resistance and capacitance) and ff_hot (3.6 V, 85 C, low resistance and capacitance), with VCCD at 1.8 V, 1.6 V and 1.95 V. The leakage row runs at 85 C at every corner.
 
