@@ -174,4 +174,4 @@ flow      bg_select through the OpenROAD flow       route_violations, setup_slac
 Drawn cell and later parts
 --------------------------
 
-The clamp cell with its trigger and secondary is drawn in Magic Tcl, symmetric for both polarities. MA and MB fingers alternate in the one p-well X and share the X sources, and the two triggers, MIMs and gate resistors mirror each other about one axis. A configuration of kind analog (signoff/bg_clamp.toml) checks its DRC and LVS and judges the extracted cell alone (capacitance only) in the clamp_stress bench. Its extracted netlist is meant to replace the schematic in every bench of the whole channel. That step is open, because the stress bench's probe finger copies lose convergence on the extraction, so the whole channel still runs on the clamp schematic. A Verilog-A model of bg_clamp, compiled with OpenVAF, takes its parameters from block simulations at the same corner, carries the stepped pulse sweep from 0.1 A to 2 A, and must agree with the extracted transistors within 0.5 V on the peak pad voltage at 1 A and typical. The select logic has its testbench, reset test and flow (see Select logic).
+The clamp cell with its trigger and secondary is drawn in Magic Tcl, symmetric for both polarities. MA and MB fingers alternate in the one p-well X and share the X sources, and the two triggers, MIMs and gate resistors mirror each other about one axis. A configuration of kind analog (signoff/bg_clamp.toml) checks its DRC and LVS and judges the extracted cell alone (capacitance only) in the clamp_stress bench. Its extracted netlist replaces the schematic in every bench of the whole channel. `make extracted` takes Magic's netlist through `signoff extract` and sets rs_int=0 on its two kit diodes (DWA and DWB), as the schematic does, and signoff/baobab_guard.toml names the result as the clamp's extracted view. The switch, the level shifter and the buffers that drive the select pins stay schematic. The benches read currents from copies of single devices driven by the clamp's own nodes, because the extracted devices carry layout names. A Verilog-A model of bg_clamp, compiled with OpenVAF, takes its parameters from block simulations at the same corner, carries the stepped pulse sweep from 0.1 A to 2 A, and must agree with the extracted transistors within 0.5 V on the peak pad voltage at 1 A and typical. The select logic has its testbench, reset test and flow (see Select logic).
