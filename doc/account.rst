@@ -50,23 +50,25 @@ The project sets the 100 ns limit (row oxide_peak) at 7.5 V. That is 6.5 MV/cm, 
 Figures
 -------
 
-The stress bench runs 16 cases: both polarities from a pad at 0 V with the chip powered and channel 0 selected or deselected, from 0 V unpowered, from a settled pad at 2.5 V and 3.6 V with channel 0 selected or deselected, and from 3.6 V a pulse of each polarity followed 170 ns later by one of the other. The table gives the worst values over all cases from `signoff run signoff/baobab_guard.toml` in `.ci/run` on the schematic netlists.
+The stress bench runs 16 cases: both polarities from a pad at 0 V with the chip powered and channel 0 selected or deselected, from 0 V unpowered, from a settled pad at 2.5 V and 3.6 V with channel 0 selected or deselected, and from 3.6 V a pulse of each polarity followed 170 ns later by one of the other. The table gives the worst values over all cases from `signoff run signoff/baobab_guard.toml` (run folder build/signoff/full1, commit "Drop the open item of the whole channel on the extracted clamp") on the extracted clamp, with the switch, the level shifter and the select buffers from their schematics.
 
 ======================================================= ============ ============ ============
 Figure                                                  tt           ss_cold      ff_hot
 ======================================================= ============ ============ ============
-Peak pad voltage (pad_peak_v)                           9.21 V       9.19 V       9.35 V
-Peak mux input voltage (mux_peak_v)                     5.84 V       5.87 V       5.79 V
-Worst gate oxide, 5 V devices (oxide_peak_v)            7.25 V       7.59 V       6.88 V
-Worst drain-source voltage (ds_peak_v)                  8.20 V       8.16 V       8.41 V
-Channel current of MA, per um (ma_channel_ma_per_um)    0.259 mA/um  0.264 mA/um  0.275 mA/um
-Impact-ionisation current of MA (ma_impact_ma_per_um)   0.160 mA/um  0.162 mA/um  0.163 mA/um
-Impact ionisation in MA at its largest current          44 %         55 %         23 %
-Channel current of MB, per um                           0.276 mA/um  0.276 mA/um  0.275 mA/um
-Impact-ionisation current of MB                         0.039 mA/um  0.030 mA/um  0.055 mA/um
-Front end (AOUT), highest and lowest                    5.82, -2.11  5.84, -2.04  5.77, -2.17
-Idle pads, largest excursion                            0.30 V       0.27 V       0.31 V
+Peak pad voltage (pad_peak_v)                           9.08 V       8.95 V       9.31 V
+Peak mux input voltage (mux_peak_v)                     5.80 V       5.82 V       5.78 V
+Worst gate oxide, 5 V devices (oxide_peak_v)            5.95 V       6.04 V       6.10 V
+Worst drain-source voltage (ds_peak_v)                  8.07 V       7.92 V       8.36 V
+Channel current of MA, per um (ma_channel_ma_per_um)    0.274 mA/um  0.274 mA/um  0.274 mA/um
+Impact-ionisation current of MA (ma_impact_ma_per_um)   0.149 mA/um  0.144 mA/um  0.158 mA/um
+Impact ionisation in MA at its largest current          0.7 %        0.7 %        1.0 %
+Channel current of MB, per um                           0.273 mA/um  0.273 mA/um  0.273 mA/um
+Impact-ionisation current of MB                         0.036 mA/um  0.028 mA/um  0.050 mA/um
+Front end (AOUT), highest and lowest                    5.74, -2.12  5.74, -2.05  5.72, -2.18
+Idle pads, largest excursion                            0.27 V       0.24 V       0.27 V
 Worst gate oxide of the thin input inverters            1.80 V       1.60 V       1.95 V
 ======================================================= ============ ============ ============
 
-The worst oxide at tt and ss_cold is between the gate and the source of the blocking device TA1 when a -1 A pulse follows a +1 A pulse (case 15), and it misses the 7.5 V limit at ss_cold, which signoff/pending lists. Over the single pulses the worst oxide is between the gate and the drain of MNA from a pad resting at 3.6 V (6.88 V at ff_hot). Every drain-source voltage stays under the 12.6 V junction breakdown of the models. The clamp cell alone, extracted from its layout, reaches 7.74 V (tt) to 8.16 V (ff_hot) from a pad at 0 V (signoff run signoff/bg_clamp.toml).
+The worst oxide at tt and ss_cold is between the gate and the source of the blocking device TA1 when a -1 A pulse follows a +1 A pulse (case 15), and at ff_hot between the gate and the source of the well selector MWD1 of the switch from a pad resting at 3.6 V (case 14). Every drain-source voltage stays under the 12.6 V junction breakdown of the models. The clamp cell alone reaches 7.74 V (tt) to 8.16 V (ff_hot) from a pad at 0 V (signoff run signoff/bg_clamp.toml).
+
+On the clamp schematic, which has no wiring capacitance, the previous sign-off run gave 7.25 V at tt and 7.59 V at ss_cold on TA1 in case 15. The extracted clamp turns on harder during the first pulse (the pad falls from 9.0 V to 5.9 V within the pulse) and keeps MA on after it, so the pad rests near 0.7 V when the second pulse starts and NA1 follows it down. The schematic run is not a sign-off figure, and the row is judged on the extraction, but a layout change that moves the coupling of GA or NA1 must rerun case 15. After a single +1 A pulse from a pad held at 3.6 V through 1.5 kOhm, the extracted clamp releases as GA discharges through RGA. The pad is back within 0.1 V of its rest 1.79 us (tt), 1.74 us (ss_cold) and 1.85 us (ff_hot) after the pulse ends, and at 2.20 V, 2.39 V and 2.11 V 1 us after it (release bench, `signoff sim signoff/baobab_guard.toml release --corner CORNER`, which no locked row uses).

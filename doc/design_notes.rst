@@ -212,3 +212,13 @@ Unknown register hidden on the RTL
 ----------------------------------
 
 A copy of bg_select whose register had no reset gave only 4 unknown output bits in the Icarus reset test on the RTL, all from the one sample taken before the clock started. From the first clock edge on, Icarus took the else branch of each if whose condition was unknown, and the register settled to all off although nothing had reset it. A later sample alone would have passed the copy. The reset test now also runs on a netlist that Yosys maps onto sky130_fd_sc_hd cells, whose functional models carry the unknown through the logic. The same copy gives 36 unknown output bits there.
+
+Whole channel on the extracted clamp
+------------------------------------
+
+The first runs of the whole channel on the extracted clamp stopped in two benches. The stress bench lost convergence at 148.7 ns of case 10 in the finger copy of MA, and the trigger bench could not find its device currents, because it read them from schematic instance names (@m.xdut.xta1 and others) while the extracted devices are numbered. Once VSS returned through the 0.1 Ohm package resistance instead of a zero-volt source, every stress case ran on the extraction with the default options, and no change of trtol or gear was needed. The trigger bench now reads the primary's current from copies of one MA and one MB finger, and the stack current from a copy of TA4, each driven by the clamp's own nodes through voltage-controlled sources. The copies carry the same names on both netlists and load nothing. The primary current in the negative polarity is now MB's channel alone (0.89 mA of the 1 mA at tt), since RX and the junctions of X are no longer counted in it.
+
+Oxide of TA1 after a double pulse, schematic against extraction
+---------------------------------------------------------------
+
+When a -1 A pulse follows a +1 A pulse, TA1 held 7.59 V from gate to source at ss_cold on the clamp schematic, and 6.04 V on the extracted clamp. With the wiring capacitance of the layout, MA turns on harder during the first pulse, so the pad falls from 9.0 V to 5.9 V within it, and MA stays on for about 1.8 us after it while GA discharges through RGA. The pad then rests near 0.7 V instead of 2.6 V when the second pulse starts, and NA1 follows it down. The row is judged on the extraction and met. Clamping NA1 to PAD with a diode-connected device remains the fix if the layout changes the coupling of GA.

@@ -226,9 +226,9 @@ The plan of Baobab-Guard was read by reviewers who had no part in it and saw onl
    * - N2
      - moderate
      - WS is fed only through diodes, so it keeps the peak of a positive pulse for a long time. A -1 A pulse that follows a +1 A pulse then meets the VSS-side PMOS with their body far above their source (MPB 6.07 V to 6.14 V source-gate in the reviewer's deck).
-     - Not fixed. The stress bench gained cases 15 and 16, a pulse of each polarity followed 170 ns later by one of the other from a pad at 3.6 V. They show that the blocking device TA1, whose source node NA1 also keeps its charge, takes the larger stress. Bleeding NA1 and WS, or clamping NA1 to PAD, is the candidate fix. Listed in signoff/pending under oxide_peak.
+     - No circuit change. The stress bench gained cases 15 and 16, a pulse of each polarity followed 170 ns later by one of the other from a pad at 3.6 V. They show that the blocking device TA1, whose source node NA1 also keeps its charge, takes the larger stress. On the clamp schematic it missed 7.5 V at ss_cold. On the extracted clamp, which the channel now simulates, MA stays on after the first pulse, the pad rests near 0.7 V when the second starts and NA1 follows it, so the row is met. Bleeding NA1 and WS, or clamping NA1 to PAD, stays the fix if a layout change brings the miss back.
      - stress bench, cases 15 and 16 (oxide_peak_v)
-     - TA1 gate-source 7.25 V at tt and 7.59 V at ss_cold in case 15, against 7.5 V (stress, schematic, sign-off run of .ci/run)
+     - TA1 gate-source 5.95 V at tt and 6.04 V at ss_cold in case 15, worst 6.10 V at ff_hot on the switch's MWD1 (stress, extracted clamp, run build/signoff/full1). On the clamp schematic 7.25 V and 7.59 V (earlier sign-off run of .ci/run)
    * - N3
      - moderate
      - The plan named a 100 ns oxide limit without a number, so MA gate-drain 6.66 V, MNA drain-gate 7.87 V and MPB source-gate 6.1 V in the reviewer's deck could not be judged.
@@ -240,4 +240,4 @@ The plan of Baobab-Guard was read by reviewers who had no part in it and saw onl
      - A stress generator resting at 0 V through 1.5 kOhm pulls a pad meant to rest at 2.5 V or 3.6 V down to under 0.5 V, which hides the worst case (9.35 V to 9.56 V from 3.6 V against 7.7 V to 8.4 V from 0 V in the reviewer's deck).
      - The generator of the stress bench rests at the pad's baseline from the operating point on, and the bench prints the pad's distance from its resting voltage just before the pulse.
      - stress bench (pad_rest_error_v)
-     - 6.3 uV at tt (stress, schematic); pad_peak_v 9.21 V at tt and 9.35 V at ff_hot, from 3.6 V (sign-off run of .ci/run)
+     - 6.4 uV at tt; pad_peak_v 9.08 V at tt and 9.31 V at ff_hot, from 3.6 V (stress, extracted clamp, run build/signoff/full1)

@@ -16,33 +16,33 @@ The clamp follows the low-trigger dual-direction circuit of Wang and Tsay ("An O
 
 ## Results
 
-The whole-channel rows come from `signoff run signoff/baobab_guard.toml` in `.ci/run` on a clean clone (commit "Share option, folder and count parsing of the measurement scripts in records.tcl"), on the schematic netlists of the three leaf cells, at the corners tt, ss_cold and ff_hot. The clamp cell is drawn and passes DRC and LVS, and its own row comes from `signoff run signoff/bg_clamp.toml` on the extracted cell (SIGNOFF PASS). The whole channel does not run on the extracted clamp yet, and that item is open. Rows marked open are listed with their reason in [signoff/pending](signoff/pending).
+The whole-channel rows come from `signoff run signoff/baobab_guard.toml` (run folder build/signoff/full1, commit "Drop the open item of the whole channel on the extracted clamp") at the corners tt, ss_cold and ff_hot. Every channel simulates the clamp extracted from its layout (`make extracted`), with the switch, the level shifter and the select buffers from their schematics. signoff labels such rows "on the schematic" because part of the channel is schematic; the clamp in each run's cells.spice is Magic's netlist. The clamp cell's own row comes from `signoff run signoff/bg_clamp.toml` (SIGNOFF PASS). Rows marked open are listed with their reason in [signoff/pending](signoff/pending), and the datasheet ([doc/datasheet.rst](doc/datasheet.rst)) gives the rest of the figures.
 
 | Row | Limit | tt | Worst (corner) | Netlist | Status |
 |---|---|---|---|---|---|
-| Peak pad voltage, +1 A and -1 A, powered and unpowered, pad settled at 0 V, 2.5 V and 3.6 V | at most 10.5 V | 9.21 V | 9.35 V (ff_hot) | schematic | met |
-| Peak mux input voltage under the same stress | at most 6.5 V | 5.84 V | 5.87 V (ss_cold) | schematic | met |
-| Peak pad voltage of the clamp cell alone, +1 A and -1 A | at most 10.5 V | 7.74 V | 8.16 V (ff_hot) | extracted | met |
-| Pad voltage at 1 mA clamp current, each polarity | 5.0 V to 7.5 V | 6.69 V, 6.69 V | 5.98 V (ff_hot), 7.12 V (ss_cold) | schematic | met |
-| Trigger voltage over 20 mismatch samples | 5.0 V to 7.5 V | 6.665 V to 6.710 V | 6.710 V (tt) | schematic | met |
-| Pad leakage, 0 V to 3.6 V at 85 C, powered and unpowered | at most 50 nA | 23.1 nA | 37.6 nA (ff_hot) | schematic | met |
-| SFDR, 2 Vpp 10 kHz from 10 kOhm into 5 pF | at least 80 dB | 99.6 dB | 89.5 dB (ss_cold) | schematic | met |
-| Static supply current, VDD and VCCD | at most 1000 nA | 0.46 nA | tt only | schematic | met |
-| Channel selection error, typical | at most 5 mV | 0.098 mV | tt only | schematic | met |
-| Channel selection error, every corner | at most 5 mV | 0.098 mV | 0.110 mV (ss_cold) | schematic | met |
-| Gate oxide of every 5 V device under the stress (project row) | at most 7.5 V | 7.25 V | 7.59 V (ss_cold) | schematic | open, missed |
+| Peak pad voltage, +1 A and -1 A, powered and unpowered, pad settled at 0 V, 2.5 V and 3.6 V | at most 10.5 V | 9.08 V | 9.31 V (ff_hot) | extracted clamp | met |
+| Peak mux input voltage under the same stress | at most 6.5 V | 5.80 V | 5.82 V (ss_cold) | extracted clamp | met |
+| Peak pad voltage of the clamp cell alone, +1 A and -1 A | at most 10.5 V | 7.74 V | 8.16 V (ff_hot) | extracted clamp | met |
+| Pad voltage at 1 mA clamp current, each polarity | 5.0 V to 7.5 V | 6.69 V, 6.69 V | 5.99 V (ff_hot), 7.11 V (ss_cold) | extracted clamp | met |
+| Trigger voltage over 20 mismatch samples | 5.0 V to 7.5 V | 6.666 V to 6.703 V | 6.703 V (tt) | extracted clamp | met |
+| Pad leakage, 0 V to 3.6 V at 85 C, powered and unpowered | at most 50 nA | 22.8 nA | 37.3 nA (ff_hot) | extracted clamp | met |
+| SFDR, 2 Vpp 10 kHz from 10 kOhm into 5 pF | at least 80 dB | 93.1 dB | 89.8 dB (ss_cold) | extracted clamp | met |
+| Static supply current, VDD and VCCD | at most 1000 nA | 0.46 nA | tt only | extracted clamp | met |
+| Channel selection error, typical | at most 5 mV | 0.091 mV | tt only | extracted clamp | met |
+| Channel selection error, every corner | at most 5 mV | 0.091 mV | 0.106 mV (ss_cold) | extracted clamp | met |
+| Gate oxide of every 5 V device under the stress (project row) | at most 7.5 V | 5.95 V | 6.10 V (ff_hot) | extracted clamp | met |
 | Model against extracted clamp, peak pad voltage at 1 A | at most 0.5 V | | | | open, not built |
 | Select logic testbench failures | 0 | | 0 (Icarus, no corner) | RTL | met |
 | Unknown select outputs after reset | 0 | | 0 (Icarus, no corner) | RTL and mapped cells | met |
 | Routing violations of the select logic | 0 | | 0 (slow and fast) | routed layout | met |
 | Setup slack of the select logic, 5% derate | at least 0 ns | | 195.08 ns (slow) | routed layout, extracted | met |
 | Hold slack of the select logic, 5% derate | at least 0 ns | | 0.111 ns (fast) | routed layout, extracted | met |
-| Stretch: trigger voltages match | at most 0.3 V | 4.8 mV | 39 mV (tt mismatch) | schematic | met |
-| Stretch: SFDR | at least 90 dB | 99.6 dB | 89.5 dB (ss_cold) | schematic | missed |
+| Stretch: trigger voltages match | at most 0.3 V | 6.3 mV | 37 mV (tt mismatch) | extracted clamp | met |
+| Stretch: SFDR | at least 90 dB | 93.1 dB | 89.8 dB (ss_cold) | extracted clamp | missed |
 
 The select logic rows come from `signoff sim signoff/baobab_guard.toml logic flow --corner tt --samples 0` (commit "Run the select logic through the stock OpenROAD flow at the slow and fast corners, as the flow bench"). The logic bench runs in Icarus and the flow bench times its own slow and fast Liberty corners, so neither has a SPICE corner ([doc/architecture.rst](doc/architecture.rst), section Select logic).
 
-The oxide row is missed only when a -1 A pulse follows a +1 A pulse within 170 ns (stress case 15), where the blocking device TA1 of the trigger holds 7.59 V between gate and source at ss_cold. Every single pulse keeps every oxide at or below 6.9 V. Under the stress MA carries at most 0.27 mA/um of channel current and 0.16 mA/um of impact-ionisation current, AOUT swings between -2.17 V and +5.84 V, and the idle pads move by at most 0.31 V (same run). The switch on-resistance is 68 Ohm to 173 Ohm over 0.5 V to 2.5 V at ss_cold (the ron bench, `signoff sim signoff/baobab_guard.toml ron --corner ss_cold`, which no locked row uses). `make crossings` ran every shortest bench at the crossings of the corners and met every row there ([doc/crossings.rst](doc/crossings.rst)). The trade between the knee at ss_cold and the leakage at ff_hot of every trigger arrangement tried is plotted by `make trade` into [doc/trade/trade.png](doc/trade/trade.png) from the recorded figures in doc/trade/trade.csv.
+The worst oxide is on the blocking device TA1 when a -1 A pulse follows a +1 A pulse (tt and ss_cold) and on the switch's well selector from a pad at 3.6 V (ff_hot). On the clamp schematic, without the wiring capacitance of the layout, TA1 reached 7.59 V at ss_cold in the earlier sign-off run ([doc/account.rst](doc/account.rst)). Under the stress MA carries at most 0.27 mA/um of channel current and 0.16 mA/um of impact-ionisation current, AOUT swings between -2.18 V and +5.74 V, and the idle pads move by at most 0.27 V (same run). The switch on-resistance is 68 Ohm to 173 Ohm over 0.5 V to 2.5 V at ss_cold (the ron bench, `signoff sim signoff/baobab_guard.toml ron --corner ss_cold`, on the schematics before the channel moved to the extracted clamp; the clamp is not in its path). `make crossings` ran every shortest bench at the crossings of the corners on the clamp schematic and met every row there ([doc/crossings.rst](doc/crossings.rst)). The trade between the knee at ss_cold and the leakage at ff_hot of every trigger arrangement tried is plotted by `make trade` into [doc/trade/trade.png](doc/trade/trade.png) from the recorded figures in doc/trade/trade.csv.
 
 The drawn clamp cell is 401.3 um by 210.6 um ([doc/layout.rst](doc/layout.rst)):
 
@@ -99,4 +99,4 @@ The corners are tt (3.3 V, 27 C), ss_cold (3.0 V, 0 C, high resistance and capac
 | logic | [scripts/logic.tcl](scripts/logic.tcl) | The self-checking testbench [tb/bg_select_tb.sv](tb/bg_select_tb.sv) and the reset test [tb/bg_select_reset_tb.sv](tb/bg_select_reset_tb.sv) in Icarus, the reset test on the RTL and on mapped sky130_fd_sc_hd cells |
 | flow | [flow/run.tcl](flow/run.tcl) | bg_select through the stock OpenROAD flow on sky130hd, then the worst slack of the routed block at the slow and fast corners by [flow/slack.tcl](flow/slack.tcl) |
 
-Every SPICE bench drives the pads through 10 kOhm, loads AOUT with a 5 pF kit MIM and drives the select pins from sky130_fd_sc_hd__buf_2 cells on VCCD. The switch and level shifter schematics carry junction areas and estimated wire loads. The clamp schematic carries junction areas only, because its wire loads left it once the cell was drawn (LVS admits no ideal element), so the whole-channel rows run without the clamp's wiring capacitance (2.3 pF from X to VSS and 1.0 pF from PAD to X in the extraction), which only the clamp cell row sees. The well junctions are PDK diode stand-ins without the PDK's internal series resistance, and the p-well of the primary pair has an estimated tap resistance (see the design notes).
+Every SPICE bench drives the pads through 10 kOhm, loads AOUT with a 5 pF kit MIM and drives the select pins from sky130_fd_sc_hd__buf_2 cells on VCCD. The switch and level shifter schematics carry junction areas and estimated wire loads. The clamp schematic carries junction areas only, because its wire loads left it once the cell was drawn (LVS admits no ideal element). The whole-channel rows run on the extracted clamp, which carries its wiring capacitance (2.3 pF from X to VSS and 1.0 pF from PAD to X among it). The well junctions are PDK diode stand-ins without the PDK's internal series resistance, and the p-well of the primary pair has an estimated tap resistance (see the design notes).
