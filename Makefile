@@ -6,17 +6,20 @@ CELLS := bg_clamp bg_switch bg_lshift
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 PROBES := build/stress/probes.spice
 LOGIC := build/logic/bg_select.vvp
+MODEL := build/model/bg_clamp_va.osdi
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists probes logic layout extracted png channel test unit signoff crossings trade clean
+.PHONY: all netlists probes logic model layout extracted png channel test unit signoff crossings trade clean
 
-all: netlists probes logic layout channel
+all: netlists probes logic model layout channel
 
 netlists: $(NETLISTS)
 
 probes: $(PROBES)
 
 logic: $(LOGIC)
+
+model: $(MODEL)
 
 # netlist each leaf with its .subckt lines kept, since the deck levels above include it
 build/xschem/%.spice: xschem/%.sch
@@ -59,23 +62,27 @@ $(LOGIC): rtl/bg_select.sv
 	@mkdir -p build/logic
 	iverilog -g2012 -o $@ $<
 
+$(MODEL): model/bg_clamp_va.va
+	@mkdir -p build/model
+	openvaf $< -o $@
+
 # whole channel at typical, outside sign-off
-channel: netlists logic layout extracted
+channel: netlists logic model layout extracted
 	signoff sim signoff/baobab_guard.toml channel --corner tt
 
-test: netlists probes logic layout extracted unit signoff
+test: netlists probes logic model layout extracted unit signoff
 
 unit:
 	tclsh tests/run.tcl
 
-signoff: netlists probes logic layout extracted
+signoff: netlists probes logic model layout extracted
 	@status=0; for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
 	  signoff run $$config || status=1; \
 	done; exit $$status
 
 # shortest bench of each block at the crossings of the corners, outside CI, on two cores
-crossings: netlists probes logic layout extracted
+crossings: netlists probes logic model layout extracted
 	tclsh scripts/crossings.tcl
 
 clean:
@@ -87,3 +94,4 @@ trade: doc/trade/trade.png
 
 doc/trade/trade.png: doc/trade/trade.csv doc/trade/trade.py
 	$(PYTHON) doc/trade/trade.py doc/trade/trade.csv $@
+

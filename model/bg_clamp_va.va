@@ -1,0 +1,198 @@
+// Baobab-Guard clamp model
+
+`include "constants.vams"
+`include "disciplines.vams"
+
+module bg_clamp_va(PAD, MUXIN, VSS, X);
+    inout PAD, MUXIN, VSS, X;
+    electrical PAD, MUXIN, VSS, X;
+    electrical ga, gb, gc, gd, y;
+    electrical ja, jb, jc, jd;
+
+    // Fingers
+    parameter integer primary = 72 from [1:inf);
+    parameter integer secondary = 4 from [1:inf);
+
+    // Channel of one finger, referred to its well
+    parameter real vt0 = 0.8;
+    parameter real slope = 1.5 from (0:inf);
+    parameter real ispec = 1e-4 from (0:inf);
+    parameter real theta = 1.0 from [0:inf);
+    parameter real lambda = 0.01 from [0:inf);
+    parameter real alpha = 20 from [0:inf);
+    parameter real vimpact = 35 from (0:inf);
+    parameter real vbody = 0.3 from (0:inf);
+
+    // Body diode of one finger
+    parameter real isat = 1e-15 from (0:inf);
+    parameter real ideality = 1.0 from (0:inf);
+    parameter real rbody = 30 from (0:inf);
+    parameter real cjunction = 10e-15 from [0:inf);
+
+    // Gate charge of one finger
+    parameter real caccumulation = 140e-15 from [0:inf);
+    parameter real cinversion = 115e-15 from [0:inf);
+    parameter real vflat = -0.4;
+    parameter real vinversion = 0.2;
+    parameter real sflat = 0.3 from (0:inf);
+    parameter real sinversion = 0.3 from (0:inf);
+    parameter real coverlap = 14e-15 from [0:inf);
+
+    // Gate networks, bleeds and series resistor
+    parameter real cca = 8e-12 from (0:inf);
+    parameter real ccb = 8e-12 from (0:inf);
+    parameter real rga = 30e3 from (0:inf);
+    parameter real rgb = 30e3 from (0:inf);
+    parameter real ccc = 3.6e-12 from (0:inf);
+    parameter real ccd = 3.6e-12 from (0:inf);
+    parameter real rgc = 500e3 from (0:inf);
+    parameter real rgd = 500e3 from (0:inf);
+    parameter real rx = 100e3 from (0:inf);
+    parameter real ry = 200e3 from (0:inf);
+    parameter real rs = 1e3 from (0:inf);
+
+    // Triggers
+    parameter real kneea = 6.2;
+    parameter real kneeb = 6.2;
+    parameter real slopea = 0.015 from (0:inf);
+    parameter real slopeb = 0.015 from (0:inf);
+    parameter real idrive = 1e-3 from [0:inf);
+
+    // Wiring capacitance
+    parameter real cwpadx = 0 from [0:inf);
+    parameter real cwxvss = 0 from [0:inf);
+    parameter real cwpadvss = 0 from [0:inf);
+    parameter real cwpadga = 0 from [0:inf);
+    parameter real cwxga = 0 from [0:inf);
+    parameter real cwvssgb = 0 from [0:inf);
+    parameter real cwxgb = 0 from [0:inf);
+    parameter real cwmuxinvss = 0 from [0:inf);
+    parameter real cwmuxingc = 0 from [0:inf);
+    parameter real cwvssgd = 0 from [0:inf);
+    parameter real cwmuxiny = 0 from [0:inf);
+    parameter real cwyvss = 0 from [0:inf);
+    parameter real cwygc = 0 from [0:inf);
+    parameter real cwygd = 0 from [0:inf);
+
+    real ut;
+
+    // ln(1 + exp(x)) without overflow
+    analog function real softplus;
+        input x;
+        real x;
+        begin
+            if (x > 0)
+                softplus = x + ln(1 + exp(-x));
+            else
+                softplus = ln(1 + exp(x));
+        end
+    endfunction
+
+    // Drain current of one finger, from drain to source, with the source on the well.
+    // The channel is symmetric, so a negative drain voltage drives the drain as source.
+    // The slope factor that fits the forward channel overstates the body effect once
+    // the drain junction is forward biased, so that bias is limited to about vbody.
+    analog function real channel;
+        input vg, vd, ut, vt0, slope, ispec, theta, lambda, alpha, vimpact, vbody;
+        real vg, vd, ut, vt0, slope, ispec, theta, lambda, alpha, vimpact, vbody;
+        real drain, pinch, forward, reverse, current, excess;
+        begin
+            if (vd < 0)
+                drain = vbody * tanh(vd / vbody);
+            else
+                drain = vd;
+            pinch = (vg - vt0) / slope;
+            forward = softplus(pinch / (2 * ut));
+            reverse = softplus((pinch - drain) / (2 * ut));
+            current = ispec * (forward * forward - reverse * reverse) / (1 + theta * ut * (forward + reverse));
+
+            // Multiply by impact ionisation beyond pinch-off
+            excess = 0.1 * softplus((vd - 2 * ut * forward) / 0.1);
+            channel = current * (1 + lambda * sqrt(vd * vd + 0.01))
+                * (1 + alpha * excess * exp(-vimpact / (excess + 1e-3)));
+        end
+    endfunction
+
+    // Gate charge of one finger against its well, less the drain overlap
+    analog function real gatecharge;
+        input vg, caccumulation, cinversion, vflat, vinversion, sflat, sinversion;
+        real vg, caccumulation, cinversion, vflat, vinversion, sflat, sinversion;
+        begin
+            gatecharge = -caccumulation * sflat * softplus((vflat - vg) / sflat)
+                + cinversion * sinversion * softplus((vg - vinversion) / sinversion);
+        end
+    endfunction
+
+    analog begin
+        ut = $vt;
+
+        // Primary pair MA (PAD to X) and MB (VSS to X)
+        I(PAD, X) <+ primary * channel(V(ga, X), V(PAD, X), ut, vt0, slope, ispec, theta, lambda, alpha, vimpact, vbody);
+        I(VSS, X) <+ primary * channel(V(gb, X), V(VSS, X), ut, vt0, slope, ispec, theta, lambda, alpha, vimpact, vbody);
+
+        // Secondary pair MC (MUXIN to y) and MD (VSS to y)
+        I(MUXIN, y) <+ secondary * channel(V(gc, y), V(MUXIN, y), ut, vt0, slope, ispec, theta, lambda, alpha, vimpact, vbody);
+        I(VSS, y) <+ secondary * channel(V(gd, y), V(VSS, y), ut, vt0, slope, ispec, theta, lambda, alpha, vimpact, vbody);
+
+        // Body diodes behind their series resistance
+        I(X, ja) <+ primary * V(X, ja) / rbody;
+        I(ja, PAD) <+ primary * isat * (limexp(V(ja, PAD) / (ideality * ut)) - 1);
+        I(X, jb) <+ primary * V(X, jb) / rbody;
+        I(jb, VSS) <+ primary * isat * (limexp(V(jb, VSS) / (ideality * ut)) - 1);
+        I(y, jc) <+ secondary * V(y, jc) / rbody;
+        I(jc, MUXIN) <+ secondary * isat * (limexp(V(jc, MUXIN) / (ideality * ut)) - 1);
+        I(y, jd) <+ secondary * V(y, jd) / rbody;
+        I(jd, VSS) <+ secondary * isat * (limexp(V(jd, VSS) / (ideality * ut)) - 1);
+
+        // Junction capacitance of the drains
+        I(PAD, X) <+ primary * cjunction * ddt(V(PAD, X));
+        I(VSS, X) <+ primary * cjunction * ddt(V(VSS, X));
+        I(MUXIN, y) <+ secondary * cjunction * ddt(V(MUXIN, y));
+        I(VSS, y) <+ secondary * cjunction * ddt(V(VSS, y));
+
+        // Gate charge and drain overlap
+        I(ga, X) <+ primary * ddt(gatecharge(V(ga, X), caccumulation, cinversion, vflat, vinversion, sflat, sinversion));
+        I(gb, X) <+ primary * ddt(gatecharge(V(gb, X), caccumulation, cinversion, vflat, vinversion, sflat, sinversion));
+        I(gc, y) <+ secondary * ddt(gatecharge(V(gc, y), caccumulation, cinversion, vflat, vinversion, sflat, sinversion));
+        I(gd, y) <+ secondary * ddt(gatecharge(V(gd, y), caccumulation, cinversion, vflat, vinversion, sflat, sinversion));
+        I(ga, PAD) <+ primary * coverlap * ddt(V(ga, PAD));
+        I(gb, VSS) <+ primary * coverlap * ddt(V(gb, VSS));
+        I(gc, MUXIN) <+ secondary * coverlap * ddt(V(gc, MUXIN));
+        I(gd, VSS) <+ secondary * coverlap * ddt(V(gd, VSS));
+
+        // Gate networks: coupling MIM and gate resistor
+        I(PAD, ga) <+ cca * ddt(V(PAD, ga));
+        I(ga, X) <+ V(ga, X) / rga;
+        I(VSS, gb) <+ ccb * ddt(V(VSS, gb));
+        I(gb, X) <+ V(gb, X) / rgb;
+        I(MUXIN, gc) <+ ccc * ddt(V(MUXIN, gc));
+        I(gc, y) <+ V(gc, y) / rgc;
+        I(VSS, gd) <+ ccd * ddt(V(VSS, gd));
+        I(gd, y) <+ V(gd, y) / rgd;
+
+        // Triggers: current into each primary gate above the knee
+        I(PAD, ga) <+ 0.5 * idrive * (1 + tanh((V(PAD, X) - kneea) / (2 * slopea)));
+        I(VSS, gb) <+ 0.5 * idrive * (1 + tanh((V(VSS, X) - kneeb) / (2 * slopeb)));
+
+        // Bleeds and series resistor
+        I(X, VSS) <+ V(X, VSS) / rx;
+        I(y, VSS) <+ V(y, VSS) / ry;
+        I(PAD, MUXIN) <+ V(PAD, MUXIN) / rs;
+
+        // Wiring
+        I(PAD, X) <+ cwpadx * ddt(V(PAD, X));
+        I(X, VSS) <+ cwxvss * ddt(V(X, VSS));
+        I(PAD, VSS) <+ cwpadvss * ddt(V(PAD, VSS));
+        I(PAD, ga) <+ cwpadga * ddt(V(PAD, ga));
+        I(X, ga) <+ cwxga * ddt(V(X, ga));
+        I(VSS, gb) <+ cwvssgb * ddt(V(VSS, gb));
+        I(X, gb) <+ cwxgb * ddt(V(X, gb));
+        I(MUXIN, VSS) <+ cwmuxinvss * ddt(V(MUXIN, VSS));
+        I(MUXIN, gc) <+ cwmuxingc * ddt(V(MUXIN, gc));
+        I(VSS, gd) <+ cwvssgd * ddt(V(VSS, gd));
+        I(MUXIN, y) <+ cwmuxiny * ddt(V(MUXIN, y));
+        I(y, VSS) <+ cwyvss * ddt(V(y, VSS));
+        I(y, gc) <+ cwygc * ddt(V(y, gc));
+        I(y, gd) <+ cwygd * ddt(V(y, gd));
+    end
+endmodule

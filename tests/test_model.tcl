@@ -1,0 +1,173 @@
+# Clamp model fit tests
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+set script [file join $root scripts clamp_model.tcl]
+source [file join $root tests common.tcl]
+source [file join $root scripts records.tcl]
+source [file join $root scripts clampfit.tcl]
+set cases [file join $root tests cases]
+set work [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] model_test_[pid]]
+file mkdir $work
+set ut 0.025865
+
+# Check that a value lies within a relative tolerance of the expected one
+proc near {value expected tolerance} {
+    expr {[string is double -strict $value] && abs($value - $expected) <= $tolerance * abs($expected)}
+}
+
+# Check that a library call fails with a message that matches
+proc expect_error {name pattern script} {
+    if {![catch {uplevel 1 $script} message]} {
+        report $name 0 "no error, returned '$message'"
+    } elseif {![regexp -nocase -- $pattern $message]} {
+        report $name 0 "message does not match '$pattern': $message"
+    } else {
+        report $name 1
+    }
+}
+
+# Channel with a known answer, recovered from its own currents
+set known {0.8 1.6 6e-5 2.0 0.015 25.0 36.0 1.0}
+set points {}
+foreach vg {1.0 2.0 3.0 4.0 5.0 6.0} {
+    foreach vd {0.5 1 2 3 4 5 6 7 8 9 10 11} {
+        lappend points [list $vg $vd [clampfit::channel $known $vg $vd $ut]]
+    }
+}
+lassign [clampfit::fit_channel $points $ut] fitted error
+set ok [expr {$error < 0.01}]
+foreach {vg vd} {1.0 3.0 3.5 6.5 5.0 10.0} {
+    set ok [expr {$ok && [near [clampfit::channel $fitted $vg $vd $ut] [clampfit::channel $known $vg $vd $ut] 0.02]}]
+}
+report channel_known $ok "fitted $fitted with rms error $error"
+
+# Channel in strong inversion, worked by hand: the pinch-off voltage is (3.5 - 0.5) / 1.5 = 2 V,
+# so 1e-5 (2 / (2 ut))^2 = 14.95 mA, and theta 0.5 divides it by 1 + 0.5 ut 2 / (2 ut) = 1.5.
+# With the drain 0.5 V below the well the reverse term is 1e-5 (2.5 / (2 ut))^2 = 23.36 mA.
+set plain {0.5 1.5 1e-5 0.0 0.0 0.0 36.0 100.0}
+set forward [clampfit::channel $plain 3.5 6.5 $ut]
+set degraded [clampfit::channel [lreplace $plain 3 3 0.5] 3.5 6.5 $ut]
+set reverse [clampfit::channel $plain 3.5 -0.5 $ut]
+report channel_hand [expr {[near $forward 14.949e-3 1e-3] && [near $degraded 9.966e-3 1e-3] && [near $reverse -8.413e-3 1e-3]}] \
+    "forward $forward A, degraded $degraded A, reverse $reverse A"
+
+# Body diode with a known answer
+set diode {2e-15 1.08 30.0}
+set points {}
+foreach voltage {0.4 0.5 0.6 0.7 0.8 1.0 1.2 1.4 1.6} {
+    lappend points [list $voltage [clampfit::diode $diode $voltage $ut]]
+}
+lassign [clampfit::fit_diode $points $ut] isat ideality rbody
+report diode_known [expr {[near $isat 2e-15 0.05] && [near $ideality 1.08 0.005] && [near $rbody 30.0 0.01]}] \
+    "isat $isat, ideality $ideality, rbody $rbody"
+# At 1.2 V, 12.56 mA leaves 1.08 ut ln(12.56 mA / 2 fA) = 0.823 V on the junction and 0.377 V on 30 Ohm
+set current [clampfit::diode $diode 1.2 $ut]
+report diode_series [near $current 12.56e-3 0.003] "1.2 V gives $current A"
+
+# Forward-bias limit of the channel, from currents that the diode shares
+set body [lreplace $known 7 7 0.4]
+set points {}
+foreach vg {-1.5 -1.0 -0.5 0.0 0.5} {
+    foreach vd {-1.6 -1.2 -0.8 -0.4} {
+        lappend points [list $vg $vd [expr {[clampfit::channel $body $vg $vd $ut] - [clampfit::diode $diode [expr {-$vd}] $ut]}]]
+    }
+}
+set fitted [clampfit::fit_body $known $diode $points $ut]
+report body_known [expr {abs([lindex $fitted 7] - 0.4) < 0.011}] "vbody [lindex $fitted 7]"
+
+# Gate charge with a known answer, seen with a drain overlap of 14 fF
+set charge {140e-15 115e-15 -0.4 0.2 0.25 0.3}
+set points {}
+for {set step 0} {$step <= 90} {incr step} {
+    set vg [expr {-3.0 + 0.1 * $step}]
+    lappend points [list $vg [expr {[clampfit::gatecharge $charge $vg] + 14e-15 * $vg + 1e-12}]]
+}
+lassign [clampfit::fit_charge $points 14e-15] fitted error
+set ok [expr {$error < 0.05e-15}]
+foreach {low high} {-3.0 -2.0 0.0 0.5 3.0 6.0} {
+    set expected [expr {[clampfit::gatecharge $charge $high] - [clampfit::gatecharge $charge $low]}]
+    set found [expr {[clampfit::gatecharge $fitted $high] - [clampfit::gatecharge $fitted $low]}]
+    set ok [expr {$ok && [near $found $expected 0.01]}]
+}
+report charge_known $ok "fitted $fitted with rms error $error"
+
+# Trigger I-V with a known knee and slope
+set points {}
+foreach voltage {6.14 6.15 6.16 6.17 6.18 6.19} {
+    lappend points [list $voltage [expr {1.2e-3 / (1 + exp((6.21 - $voltage) / 0.015))}]]
+}
+lassign [clampfit::fit_trigger $points 1.2e-3] knee slope error
+report trigger_known [expr {abs($knee - 6.21) < 1e-4 && [near $slope 0.015 0.001]}] "knee $knee V, slope $slope V"
+
+# Trigger current that falls with the voltage has no knee
+set falling {}
+foreach point $points {
+    lappend falling [list [expr {-[lindex $point 0]}] [lindex $point 1]]
+}
+expect_error trigger_falling "no knee" {clampfit::fit_trigger $falling 1.2e-3}
+
+# Too few trigger points below half the drive
+expect_error trigger_short "at least 5 points" {clampfit::fit_trigger [lrange $points 0 3] 1.2e-3}
+
+# Knee crossing, interpolated
+set crossing [clampfit::crossing {6.0 6.5 6.7 6.9} {1e-5 1e-4 2e-3 5e-3} 1e-3]
+report crossing_known [near $crossing [expr {6.5 + 0.2 * 0.9e-3 / 1.9e-3}] 1e-9] "crossing $crossing"
+expect_error crossing_missing "never reach" {clampfit::crossing {6.0 6.5} {1e-5 1e-4} 1e-3}
+
+# Larger peak difference, in either polarity and of either sign
+lassign [clampfit::peak_error {positive 7.5 negative 7.7} {positive 7.2 negative 7.8}] worst where
+report peak_error_positive [expr {abs($worst - 0.3) < 1e-9 && $where eq "positive"}] "$worst in $where"
+lassign [clampfit::peak_error {positive 7.5 negative 7.7} {positive 7.6 negative 8.1}] worst where
+report peak_error_negative [expr {abs($worst - 0.4) < 1e-9 && $where eq "negative"}] "$worst in $where"
+expect_error peak_error_missing "other polarities" {clampfit::peak_error {positive 7.5 negative 7.7} {positive 7.5}}
+
+# First current above a limit, in either polarity and in any order of the points
+set points {{0.5 8.0} {-0.5 8.2} {1.0 10.4} {-1.0 10.6} {1.5 10.9} {-1.5 11.2}}
+report first_above_negative [expr {[clampfit::first_above $points 10.5] eq {-1.0 10.6}}] [clampfit::first_above $points 10.5]
+set points {{-1.5 11.2} {1.5 10.9} {-1.0 10.4} {1.0 10.6} {-0.5 8.2} {0.5 8.0}}
+report first_above_positive [expr {[clampfit::first_above $points 10.5] eq {1.0 10.6}}] [clampfit::first_above $points 10.5]
+report first_above_none [expr {[clampfit::first_above $points 12.0] eq {}}] [clampfit::first_above $points 12.0]
+expect_error first_above_garbled "not a current and a peak" {clampfit::first_above {{1.0 abc}} 10.5}
+
+# Fingers and wiring from a netlist, the swapped finger's geometry turned round
+set channel [open [file join $cases model_clamp.spice] r]
+set lines [clampfit::subcircuit [read $channel] bg_clamp]
+close $channel
+lassign [clampfit::fingers $lines PAD GA X] count card
+report fingers_primary [expr {$count == 3 && $card eq "sky130_fd_pr__nfet_g5v0d10v5 w=50 l=1 ad=7.25 as=7.25 pd=50.29 ps=50.29"}] "$count fingers, card $card"
+lassign [clampfit::fingers $lines muxin gc y] count
+report fingers_secondary [expr {$count == 1}] "$count fingers"
+set wiring [clampfit::wiring $lines {{pad x} cwpadx {x vss} cwxvss {pad ga} cwpadga {vss gb} cwvssgb}]
+report wiring_known [expr {[near [dict get $wiring cwpadx] 1.5e-12 1e-9] && [near [dict get $wiring cwxvss] 2e-12 1e-9]
+    && [near [dict get $wiring cwpadga] 0.25e-12 1e-9] && [near [dict get $wiring cwvssgb] 0.125e-12 1e-9]
+    && [near [dict get $wiring left] 7e-15 1e-9]}] $wiring
+
+# Netlists that the model refuses
+expect_error fingers_missing "no finger" {clampfit::fingers $lines pad gx x}
+expect_error subcircuit_missing "no complete subcircuit" {clampfit::subcircuit ".subckt other A B\n.ends" bg_clamp}
+set channel [open [file join $cases model_clamp_garbled.spice] r]
+set garbled [clampfit::subcircuit [read $channel] bg_clamp]
+close $channel
+expect_error wiring_garbled "no plain value" {clampfit::wiring $garbled {{pad x} cwpadx}}
+set channel [open [file join $cases model_clamp_sizes.spice] r]
+set sizes [clampfit::subcircuit [read $channel] bg_clamp]
+close $channel
+expect_error fingers_sizes "more than one size" {clampfit::fingers $sizes pad ga x}
+expect_error fingers_expression "plain key=number" {clampfit::fingers [list ".subckt bg_clamp PAD X" \
+    "XMA PAD GA X X sky130_fd_pr__nfet_g5v0d10v5 L=1 W=50 ad='0.29 * W'" ".ends"] pad ga x}
+
+# The bench refuses what it cannot run, before any simulation
+set folder [folder refusals]
+set env(SIGNOFF_TEMP) 27
+expect_refusal bench_usage "usage" check -folder $folder
+expect_refusal bench_header "cannot read the header" fit -folder $folder -header [file join $folder none.spice] \
+    -netlist [file join $cases model_clamp.spice]
+close [open [file join $folder header.spice] w]
+expect_refusal bench_netlist "holds no complete subcircuit bg_clamp" fit -folder $folder \
+    -netlist [file join $folder header.spice]
+expect_refusal bench_garbled "no plain value" fit -folder $folder -netlist [file join $cases model_clamp_garbled.spice]
+expect_refusal bench_sweep_step "positive number" sweep -folder $folder -netlist [file join $cases model_clamp.spice] -step -0.1
+unset env(SIGNOFF_TEMP)
+expect_refusal bench_temperature "SIGNOFF_TEMP" fit -folder $folder -netlist [file join $cases model_clamp.spice]
+
+file delete -force $work
