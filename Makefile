@@ -9,7 +9,7 @@ LOGIC := build/logic/bg_select.vvp
 MODEL := build/model/bg_clamp_va.osdi
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists probes logic model layout extracted png channel test unit signoff crossings trade clean
+.PHONY: all netlists probes logic model layout extracted png channel test unit signoff crossings trade pulse_sweep clean
 
 all: netlists probes logic model layout channel
 
@@ -95,3 +95,7 @@ trade: doc/trade/trade.png
 doc/trade/trade.png: doc/trade/trade.csv doc/trade/trade.py
 	$(PYTHON) doc/trade/trade.py doc/trade/trade.csv $@
 
+# stepped pulse sweep of the clamp model at typical, outside CI
+pulse_sweep: netlists model layout extracted
+	signoff sim signoff/baobab_guard.toml pulse_sweep --corner tt --samples 0 -j 1 --out build/signoff/pulse_sweep
+	tclsh scripts/pulse_plot.tcl doc/pulse_sweep.csv doc/pulse_sweep.png

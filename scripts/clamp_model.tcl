@@ -10,7 +10,7 @@ source [file join $here clampfit.tcl]
 set tool model
 
 proc usage {} {
-    records::fail model "usage: clamp_model.tcl fit ?-folder DIR? ?-header PATH? ?-netlist PATH?\n       clamp_model.tcl sweep ?-folder DIR? ?-header PATH? ?-netlist PATH? ?-from AMPERES? ?-to AMPERES? ?-step AMPERES? ?-record PATH?"
+    records::fail model "usage: clamp_model.tcl fit ?-folder DIR? ?-header PATH? ?-netlist PATH?\n       clamp_model.tcl sweep ?-folder DIR? ?-header PATH? ?-netlist PATH? ?-from AMPERES? ?-to AMPERES? ?-step AMPERES? ?-extracted AMPERES,...? ?-record PATH?"
 }
 
 # Model parameters for the wiring between pairs of its nodes
@@ -305,14 +305,15 @@ proc fit_command {} {
     puts [format "peak_error_v = %.6g" $worst]
 }
 
-# Fit, then run the model from the smallest to the largest current in each polarity
-proc sweep_command {from to step record} {
-    global tool
+# Fit, then run the model from the smallest to the largest current in each polarity,
+# and the extracted clamp too at the currents listed in checked
+proc sweep_command {from to step checked record} {
+    global extracted_clamp tool
     lassign [fit_model] parameters
     set model [model_clamp $parameters]
     print_parameters $parameters
 
-    set rows [list "current_a,polarity,pad_peak_v,mux_peak_v,status"]
+    set rows [list "current_a,polarity,pad_peak_v,mux_peak_v,status,extracted_pad_peak_v,extracted_mux_peak_v,extracted_status"]
     set failures 0
     set pads {}
     set muxins {}
@@ -320,21 +321,32 @@ proc sweep_command {from to step record} {
     for {set index 0} {$index < $count} {incr index} {
         set current [expr {$from + $index * $step}]
         foreach polarity {positive negative} sign {1 -1} {
-            set name [format "sweep_%s_%04.0fma" $polarity [expr {1000 * $current}]]
-            if {[catch {stress $name $model [expr {$sign * 1500.0 * $current}]} result]} {
-                incr failures
-                set reason [string map {, ";" \n " "} $result]
-                lappend rows [format "%.3f,%s,,,failed: %s" $current $polarity $reason]
-                puts [format "$tool: %+.2f A failed: %s" [expr {$sign * $current}] $result]
-                continue
+            set row [format "%.3f,%s" $current $polarity]
+            set name [format "%s_%04.0fma" $polarity [expr {1000 * $current}]]
+            foreach clamp [list $model $extracted_clamp] kind {model extracted} {
+                if {$kind eq "extracted" && [format %.3f $current] ni $checked} {
+                    append row ",,,not run"
+                    continue
+                }
+                if {[catch {stress sweep_${kind}_$name $clamp [expr {$sign * 1500.0 * $current}]} result]} {
+                    incr failures
+                    append row ",,,failed: [string map {, ";" \n " "} $result]"
+                    puts [format "$tool: %s %+.2f A failed: %s" $kind [expr {$sign * $current}] $result]
+                    continue
+                }
+                lassign $result pad muxin
+                append row [format ",%.4f,%.4f,ok" $pad $muxin]
+                puts [format "$tool: %s %+.2f A, pad %.3f V, MUXIN %.3f V" $kind [expr {$sign * $current}] $pad $muxin]
+                if {$kind eq "model"} {
+                    lappend pads [list [expr {$sign * $current}] $pad]
+                    lappend muxins [list [expr {$sign * $current}] $muxin]
+                    puts [format "sweep_pad_peak_v = %.6g" $pad]
+                    puts [format "sweep_mux_peak_v = %.6g" $muxin]
+                } else {
+                    puts [format "sweep_extracted_pad_peak_v = %.6g" $pad]
+                }
             }
-            lassign $result pad muxin
-            lappend rows [format "%.3f,%s,%.4f,%.4f,ok" $current $polarity $pad $muxin]
-            lappend pads [list [expr {$sign * $current}] $pad]
-            lappend muxins [list [expr {$sign * $current}] $muxin]
-            puts [format "$tool: %+.2f A, pad %.3f V, MUXIN %.3f V" [expr {$sign * $current}] $pad $muxin]
-            puts [format "sweep_pad_peak_v = %.6g" $pad]
-            puts [format "sweep_mux_peak_v = %.6g" $muxin]
+            lappend rows $row
         }
     }
 
@@ -365,7 +377,7 @@ if {[llength $argv] < 1 || [llength $argv] % 2 == 0} {
 }
 set argv [lassign $argv command]
 set options [records::options [dict create -folder "" -header "" -netlist "" -from 0.1 -to 2.0 -step 0.1 \
-    -record doc/pulse_sweep.csv] $argv usage]
+    -extracted "" -record doc/pulse_sweep.csv] $argv usage]
 if {$command ni {fit sweep}} {
     usage
 }
@@ -394,7 +406,14 @@ if {[catch {
                 error "$key must be a positive number of amperes, not '[dict get $options $key]'"
             }
         }
-        sweep_command [dict get $options -from] [dict get $options -to] [dict get $options -step] \
+        set checked {}
+        foreach current [split [dict get $options -extracted] ,] {
+            if {![records::is_number $current] || $current <= 0} {
+                error "-extracted takes currents in amperes with commas between them, not '[dict get $options -extracted]'"
+            }
+            lappend checked [format %.3f $current]
+        }
+        sweep_command [dict get $options -from] [dict get $options -to] [dict get $options -step] $checked \
             [file normalize [dict get $options -record]]
     }
 } message]} {

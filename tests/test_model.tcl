@@ -167,6 +167,8 @@ expect_refusal bench_netlist "holds no complete subcircuit bg_clamp" fit -folder
     -netlist [file join $folder header.spice]
 expect_refusal bench_garbled "no plain value" fit -folder $folder -netlist [file join $cases model_clamp_garbled.spice]
 expect_refusal bench_sweep_step "positive number" sweep -folder $folder -netlist [file join $cases model_clamp.spice] -step -0.1
+expect_refusal bench_sweep_checked "commas between them" sweep -folder $folder -netlist [file join $cases model_clamp.spice] \
+    -extracted 0.1,1.0A
 unset env(SIGNOFF_TEMP)
 expect_refusal bench_temperature "SIGNOFF_TEMP" fit -folder $folder -netlist [file join $cases model_clamp.spice]
 
