@@ -124,9 +124,94 @@ sfdr      2 Vpp 10 kHz at 1.5 V, one settling and   sfdr_db
 idle      power-up, select, settle                  supply_na
 channel   bg_select in d_cosim, both power-up       select_error_v
           orders, each channel in turn
+model     kit devices at the drawn sizes, slow      peak_error_v, the fitted parameters, peaks of
+          current ramps of the extracted bg_clamp,  both polarities on each netlist (command
+          the clamp_stress pulse on the extracted   bench, scripts/clamp_model.tcl fit)
+          cell and on the model
+pulse_    the model from 0.1 A to 2 A in 0.1 A      doc/pulse_sweep.csv and doc/pulse_sweep.png,
+sweep     steps, each polarity, and the extracted   outside sign-off (make pulse_sweep)
+          cell at six of those currents
 ========= ========================================= ===============================================
 
 Drawn cell and later parts
 --------------------------
 
-The clamp cell with its trigger and secondary is drawn in Magic Tcl, symmetric for both polarities. MA and MB fingers alternate in the one p-well X and share the X sources, and the two triggers, MIMs and gate resistors mirror each other about one axis. A configuration of kind analog (signoff/bg_clamp.toml) checks its DRC and LVS and judges the extracted cell alone (capacitance only) in the clamp_stress bench. Its extracted netlist is meant to replace the schematic in every bench of the whole channel. That step is open, because the stress bench's probe finger copies lose convergence on the extraction, so the whole channel still runs on the clamp schematic. A Verilog-A model of bg_clamp, compiled with OpenVAF, takes its parameters from block simulations at the same corner, carries the stepped pulse sweep from 0.1 A to 2 A, and must agree with the extracted transistors within 0.5 V on the peak pad voltage at 1 A and typical. bg_select gets a self-checking testbench, a reset test and the stock OpenROAD flow on sky130hd. Until each is built it stands in signoff/pending.
+The clamp cell with its trigger and secondary is drawn in Magic Tcl, symmetric for both polarities. MA and MB fingers alternate in the one p-well X and share the X sources, and the two triggers, MIMs and gate resistors mirror each other about one axis. A configuration of kind analog (signoff/bg_clamp.toml) checks its DRC and LVS and judges the extracted cell alone (capacitance only) in the clamp_stress bench. Its extracted netlist is meant to replace the schematic in every bench of the whole channel. That step is open, because the stress bench's probe finger copies lose convergence on the extraction, so the whole channel still runs on the clamp schematic. A Verilog-A model of bg_clamp (Clamp model, below) takes its parameters from block simulations at the same corner, carries the stepped pulse sweep from 0.1 A to 2 A, and must agree with the extracted transistors within 0.5 V on the peak pad voltage at 1 A and typical. bg_select gets a self-checking testbench, a reset test and the stock OpenROAD flow on sky130hd. Until each is built it stands in signoff/pending.
+
+Clamp model
+-----------
+
+bg_clamp_va (model/bg_clamp_va.va) is the Verilog-A model of bg_clamp. `make model` compiles it with OpenVAF into build/model/bg_clamp_va.osdi, which signoff/baobab_guard.toml loads into every simulation. You instantiate it as an N device on PAD, MUXIN, VSS and X with a .model card of type bg_clamp_va. X stays a port so that the junction of the primary's p-well in bg_wells can be attached as in the channel. The model has no Y, WS, SA or SB. Its triggers are described by their I-V, so the trigger wells have no part in it, and the junction of Y is left out, so the secondary returns through MD alone.
+
+Every finger of MA, MB, MC and MD carries the same channel, body diode and gate charge, with its gate voltage Vg and drain voltage Vd taken against its well (X for the primary pair, Y for the secondary). The channel is a symmetric EKV form with mobility reduction, output conductance and impact ionisation:
+
+::
+
+   pinch    = (Vg - vt0) / slope
+   forward  = ln(1 + exp(pinch / 2Ut))
+   reverse  = ln(1 + exp((pinch - Vd') / 2Ut))          Vd' = Vd above the well, vbody tanh(Vd / vbody) below it
+   Ichannel = ispec (forward^2 - reverse^2) / (1 + theta Ut (forward + reverse))
+   excess   = 0.1 ln(1 + exp((Vd - 2Ut forward) / 0.1))
+   Id       = Ichannel (1 + lambda sqrt(Vd^2 + 0.01)) (1 + alpha excess exp(-vimpact / excess))
+
+   Idiode   = isat (exp(Vj / ideality Ut) - 1)           Vj = V(well, drain) - rbody Idiode
+   Qgate    = cinversion sinversion ln(1 + exp((Vg - vinversion) / sinversion))
+            - caccumulation sflat ln(1 + exp((vflat - Vg) / sflat))
+
+   Itrigger = idrive / (1 + exp((knee - V) / slope_trigger))
+
+The slope factor that fits the forward channel also takes up the velocity saturation of the 1 um channel and comes out near 2.4, so on its own it would overstate the body effect of a forward-biased drain. That bias is therefore limited to about vbody. The impact-ionisation factor stands for the current that the kit model sends from the drain into the well, about 14 % of MA's current at the +1 A peak of clamp_stress. Each drain also has a junction capacitance cjunction and a gate overlap coverlap.
+
+Each primary gate node holds its coupling MIM (CcA from PAD to GA, CcB from VSS to GB), its gate resistor to X, the gate charge of its fingers and the extracted wiring. The trigger of each side drives its gate from PAD (kneea, slopea, with V = V(PAD, X)) or from VSS (kneeb, slopeb, with V = V(VSS, X)). The secondary gates GC and GD have CcC, CcD, RGC and RGD, and no trigger. RS joins PAD to MUXIN, and RX and RY hold X and Y at VSS.
+
+============================================ ====================================================================
+Parameters                                   Taken from
+============================================ ====================================================================
+vt0, slope, ispec, theta, lambda, alpha,     DC sweep of one primary finger with its extracted junction geometry,
+vimpact                                      kit model at the corner, gate 1 V to 6 V, drain 0.2 V to 11 V,
+                                             least relative error
+vbody                                        The same sweep, drain 0.4 V to 1.6 V below the well, gate from 1.5 V
+                                             below to 0.5 V above it, with the fitted diode
+isat, ideality, rbody                        The same sweep with the gate 2 V below the well
+caccumulation, cinversion, vflat,            Gate ramp of the finger from -3 V to 6 V with its drain at 6 V
+vinversion, sflat, sinversion
+coverlap, cjunction                          1 MHz admittance of the finger, off, with its drain at 3 V
+primary, secondary                           Fingers of MA and MC in the extracted netlist, which must equal
+                                             those of MB and MD
+cca, ccb, ccc, ccd, rga, rgb, rgc, rgd,      Kit MIM and res_high_po at their drawn sizes, at the corner
+rx, ry, rs                                   (model/devices.sp)
+idrive                                       Kit pfet of MPA's drawn 20/1 at 3 V source-gate, the clamp of KPA,
+                                             and 3 V source-drain
+kneea, slopea, kneeb, slopeb                 Slow current ramps of the extracted cell (model/clamp_dc.sp). From
+                                             1 mA to 1 A of pad current, each gate voltage over its drawn gate
+                                             resistor is the trigger current, fitted against the voltage across
+                                             the trigger
+cwpadx, cwxvss and the other cw parameters   Wiring capacitors of the extracted netlist between nodes of the model
+============================================ ====================================================================
+
+The gate networks are the drawn design. The model never reads its MIMs or gate resistors from the netlist, and the trigger fit sees only DC, where the MIMs do nothing. A cell whose gate network differs from the drawn sizes therefore no longer agrees with its model, even when both views carry the same slip and LVS passes. The planted fault fault_model enters CcA and CcB as 36 x 36 um in the schematic and the layout, which raises the extracted +1 A peak from 7.49 V to 8.80 V and the difference from the model to 1.29 V.
+
+The model bench (`signoff sim signoff/baobab_guard.toml model --corner tt`, on the commit that added the model) ran the extracted cell and the model under the clamp_stress pulse, each with bg_wells and a deselected bg_switch on MUXIN:
+
+======================================== ================= =================
+Figure at tt                             Extracted cell    Model
+======================================== ================= =================
+Peak pad voltage, +1 A                   7.494 V           7.469 V
+Peak pad voltage, -1 A                   7.741 V           7.728 V
+Peak MUXIN voltage, +1 A and -1 A        2.442 V, 2.453 V  2.494 V, 2.518 V
+Pad voltage at 1 mA, each polarity       6.691 V, 6.684 V  6.753 V, 6.745 V
+======================================== ================= =================
+
+peak_error_v is 0.024 V, against the 0.5 V of the specification. The channel fit leaves an rms error of 4.7 % over 605 points of the finger sweep, and each trigger fit 0.05 in ln(current).
+
+The triggers are static. In the transistors a fast edge opens MPA through CPA, and PA then recovers through RPA over about a microsecond, so the gate is held and the pad falls during the pulse (to 5.0 V at +1 A by 100 ns). In the model the gate decays through its gate resistor unless the pad stays above the knee, so the pad stays near its DC I-V (7.2 V at +1 A) or creeps up while the pulse lasts. From about 1 A up the peak sits on the edge in both, and the model agrees within 0.05 V. Below that the model's peak comes at the end of the pulse and is up to 0.72 V high (0.5 A), so there the model bounds the transistors from above.
+
+Pulse sweep
+-----------
+
+`make pulse_sweep` runs the model bench's fit at tt and then the model from 0.1 A to 2 A in 0.1 A steps in each polarity, through the clamp_stress source scaled in voltage (150 V per 0.1 A behind 1.5 kOhm). The extracted cell runs at 0.1, 0.3, 0.5, 1.0, 1.5 and 2.0 A as a check. Every point goes to doc/pulse_sweep.csv with its status, a failed simulation as "failed" with ngspice's message, and the target fails if any point failed. scripts/pulse_plot.tcl draws doc/pulse_sweep.png from the record. matplotlib is not installed on this machine, so the plot is drawn with ImageMagick.
+
+.. image:: pulse_sweep.png
+
+In the run recorded in doc/pulse_sweep.csv, no current up to 2 A takes the pad above 10.5 V or MUXIN above 6.5 V, and no point failed. The largest model peaks are 9.63 V on the pad and 2.64 V on MUXIN, both at -2 A. The extracted cell gives 9.64 V and 2.61 V there, and from 1 A up the two agree within 0.07 V on MUXIN and 0.03 V on the pad.
+

@@ -208,3 +208,28 @@ X junction stand-in stalled the channel bench
 ---------------------------------------------
 
 The first full sign-off run with the two-stage trigger stopped the channel bench at 0.73 us, during the VDD ramp, with "timestep too small" at the internal node of one n+ to p-well piece of the X junction in an idle channel. The same stand-in had already stalled the stress transient at Y. X now uses the p+ to n-well stand-in sized for the capacitance of the p-well junction, as Y does. It conducts far less forward current than the real junction, which the deep n-well between the well and its ring holds to a few milliamperes anyway, so MB carries the positive stress current in both models.
+
+Model nodes lost to lower case
+------------------------------
+
+The first model ramp stopped with 'RHS "v(ndut#ga)" invalid'. signoff runs ngspice with ngbehavior=hsa, which lowers the case of every name in the deck, while OSDI names the inner nodes of a model as they are written in the Verilog-A source (GA). The inner nodes of bg_clamp_va are now written in lower case (ga, gb, gc, gd, y and the diode nodes), and the decks probe them as ndut#ga and ndut#gb.
+
+Trigger fit on unsettled ramp points
+------------------------------------
+
+The first trigger fit took every point of the slow current ramps from 20 uA up and left an rms error of 0.52 and 0.66 in ln(current). On the first steps of the negative ramp V(VSS, X) moved between 5.2 V and 6.3 V while the trigger wells settled, and the positive half also held the ramp back down from 1 A, where the triggers still kept their charge. Each half is now taken only up to its largest current and fitted from 1 mA of pad current on, and the error fell to 0.05.
+
+Forward-biased drain in the model channel
+-----------------------------------------
+
+The forward channel fits with a slope factor of 2.4, because the factor also takes up the velocity saturation of the 1 um channel. With the drain below the well, the EKV form then turned the forward bias into 2.4 times as much gate drive, and against the kit finger the reverse current came out up to 150 % high with the gate between 1 V below the well and the well itself, and 25 % high where MA works under -1 A. Under -1 A the model's pad peaked 0.13 V too low (7.61 V against 7.74 V). Fitting both regions with one slope factor put 10 % to 15 % of error on forward saturation, where the +1 A peak is set. The forward bias that the channel sees is now limited to vbody tanh(Vd / vbody), and vbody is fitted on its own (0.31 V at tt), which holds the reverse region within 5 % where the returning device of each pair works.
+
+Gate network fault refused by the extraction
+--------------------------------------------
+
+The first draft of fault_model changed only cca_size in layout/bg_clamp.tcl. `make extracted` then stopped, because signoff extract refuses a layout that does not match its schematic (XCcA of area 1296 against 3969), and a failed build catches nothing. The fault now carries the wrong size in both views, as a slip in the sizes that both follow would, so that LVS passes and only the model, which keeps the drawn size, disagrees.
+
+Model trigger has no memory
+---------------------------
+
+Below about 1 A the model's pad peaks up to 0.72 V above the extracted cell (pulse sweep at 0.3 A and 0.5 A), although the two agree within 0.05 V on the edge. The transistors' trigger opens MPA on the fast edge through CPA and keeps it open while RPA recharges PA, so the gate is held and the pad falls after the edge. The model's trigger is a static I-V of the voltage across it, so its gate decays through the gate resistor and its pad creeps up to the end of the pulse. The model is kept static, as its peak then bounds the transistors from above, and the pulse sweep runs the extracted cell at six currents beside it. A trigger node with CPA, RPA and MPA's drive would remove the difference.

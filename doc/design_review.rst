@@ -124,9 +124,9 @@ The plan of Baobab-Guard was read by reviewers who had no part in it and saw onl
    * - F4
      - moderate
      - The plan had no part for the Verilog-A model, the stepped pulse sweep, the drawn clamp or its extraction.
-     - The plan names them under Drawn cell and later parts. The clamp cell is drawn (doc/layout.rst). The model and the pulse sweep stay in signoff/pending.
-     - signoff/bg_clamp.toml (drc, lvs, pex, clamp_peak), signoff/pending
-     - Clamp cell drawn, zero DRC errors in both decks and an LVS match (signoff run signoff/bg_clamp.toml). Model not built
+     - The plan names them under Drawn cell and later parts. The clamp cell is drawn (doc/layout.rst). The model and the pulse sweep are built (Clamp model and Pulse sweep in doc/architecture.rst).
+     - signoff/bg_clamp.toml (drc, lvs, pex, clamp_peak), model bench (model_agreement), make pulse_sweep
+     - Clamp cell drawn, zero DRC errors in both decks and an LVS match (signoff run signoff/bg_clamp.toml). Model against the extracted cell 0.024 V on the peak pad voltage at 1 A (model, tt, signoff sim). No current of the sweep to 2 A takes the pad above 10.5 V (make pulse_sweep, model)
    * - F5
      - moderate
      - A 24-run stress matrix on the whole top would take about 21 minutes a corner.

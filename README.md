@@ -31,11 +31,13 @@ The whole-channel rows come from `signoff run signoff/baobab_guard.toml` in `.ci
 | Channel selection error, typical | at most 5 mV | 0.098 mV | tt only | schematic | met |
 | Channel selection error, every corner | at most 5 mV | 0.098 mV | 0.110 mV (ss_cold) | schematic | met |
 | Gate oxide of every 5 V device under the stress (project row) | at most 7.5 V | 7.25 V | 7.59 V (ss_cold) | schematic | open, missed |
-| Model against extracted clamp, peak pad voltage at 1 A | at most 0.5 V | | | | open, not built |
+| Model against extracted clamp, peak pad voltage at 1 A | at most 0.5 V | 0.024 V | tt only | model and extracted | met |
 | Select logic testbench failures and reset unknowns | 0 | | | | open, not built |
 | Routing violations and slack of the select logic | 0, at least 0 ns | | | | open, not built |
 | Stretch: trigger voltages match | at most 0.3 V | 4.8 mV | 39 mV (tt mismatch) | schematic | met |
 | Stretch: SFDR | at least 90 dB | 99.6 dB | 89.5 dB (ss_cold) | schematic | missed |
+
+The model row comes from the model bench alone (`signoff sim signoff/baobab_guard.toml model --corner tt`), with the model and the extracted clamp cell under the clamp_stress pulse, and not from a sign-off run. The model's stepped pulse sweep from 0.1 A to 2 A (`make pulse_sweep`, [doc/pulse_sweep.csv](doc/pulse_sweep.csv)) takes the pad to at most 9.63 V and MUXIN to at most 2.64 V, both at -2 A, so no current of the sweep breaks 10.5 V or 6.5 V. Below 1 A the model's peak is up to 0.72 V above the extracted cell's, because its trigger is static (see the Clamp model section of [doc/architecture.rst](doc/architecture.rst)).
 
 The oxide row is missed only when a -1 A pulse follows a +1 A pulse within 170 ns (stress case 15), where the blocking device TA1 of the trigger holds 7.59 V between gate and source at ss_cold. Every single pulse keeps every oxide at or below 6.9 V. Under the stress MA carries at most 0.27 mA/um of channel current and 0.16 mA/um of impact-ionisation current, AOUT swings between -2.17 V and +5.84 V, and the idle pads move by at most 0.31 V (same run). The switch on-resistance is 68 Ohm to 173 Ohm over 0.5 V to 2.5 V at ss_cold (the ron bench, `signoff sim signoff/baobab_guard.toml ron --corner ss_cold`, which no locked row uses). `make crossings` ran every shortest bench at the crossings of the corners and met every row there ([doc/crossings.rst](doc/crossings.rst)). The trade between the knee at ss_cold and the leakage at ff_hot of every trigger arrangement tried is plotted by `make trade` into [doc/trade/trade.png](doc/trade/trade.png) from the recorded figures in doc/trade/trade.csv.
 
@@ -54,6 +56,7 @@ The drawn clamp cell is 401.3 um by 210.6 um ([doc/layout.rst](doc/layout.rst)):
 | bg_channel | SPICE, [spice/bg_channel.spice](spice/bg_channel.spice) | PAD AOUT SEL VCCD VDD VSS | One electrode channel |
 | baobab_guard | SPICE, [spice/baobab_guard.spice](spice/baobab_guard.spice) | PAD0..PAD3 AOUT SEL0..SEL3 VCCD VDD VSS | Four channels on one AOUT |
 | bg_select | SystemVerilog, [rtl/bg_select.sv](rtl/bg_select.sv) | clk rst_n en ch[1:0] sel[3:0] | Registered one-hot select with one all-off cycle between channels |
+| bg_clamp_va | Verilog-A, [model/bg_clamp_va.va](model/bg_clamp_va.va) | PAD MUXIN VSS X | Model of bg_clamp, fitted at each corner by the model bench from kit devices and the extracted cell |
 
 SEL0 to SEL3 are VCCD-level inputs, and sel[k] high selects PADk. The select logic breaks before it makes, so two electrodes are never joined through the mux, and a select register state with more than one bit set (possible only before the first reset) turns every channel off.
 
@@ -61,20 +64,20 @@ The plan of the design is in [doc/architecture.rst](doc/architecture.rst), the r
 
 ## Building and testing
 
-You need the SKY130 PDK under `$PDK_ROOT` (sky130A), xschem, ngspice with the XSPICE code models and Icarus co-simulation (ivlng), Icarus Verilog, Magic, Netgen, KLayout, Tcl 8.6 with tcllib, and `signoff`, the project's sign-off tool. Then:
+You need the SKY130 PDK under `$PDK_ROOT` (sky130A), xschem, ngspice with the XSPICE code models and Icarus co-simulation (ivlng), OpenVAF, Icarus Verilog, Magic, Netgen, KLayout, Tcl 8.6 with tcllib, and `signoff`, the project's sign-off tool. Then:
 
 ```
 make
 make test
 ```
 
-`make` netlists the xschem cells into build/xschem, draws the clamp cell into build/layout/bg_clamp.gds with Magic, compiles the select logic for co-simulation and runs the whole channel at typical (the channel bench through `signoff sim`). `make test` runs the project's own tests (the SFDR, stress, leakage and selection measurements) and then `signoff run` on each configuration in signoff/. A design is signed off only when the last line of `signoff run` is `SIGNOFF PASS`. `SIGNOFF OPEN` means that every failure is on the list of open items in [signoff/pending](signoff/pending), which `.ci/run` prints. `make crossings` runs the shortest bench of each block at the crossings of the corners, outside CI, and writes [doc/crossings.rst](doc/crossings.rst). While you work, run one bench at one corner:
+`make` netlists the xschem cells into build/xschem, draws the clamp cell into build/layout/bg_clamp.gds with Magic, compiles the select logic for co-simulation, compiles the clamp model into build/model/bg_clamp_va.osdi with OpenVAF, and runs the whole channel at typical (the channel bench through `signoff sim`). `make test` runs the project's own tests (the SFDR, stress, leakage and selection measurements and the clamp model fit) and then `signoff run` on each configuration in signoff/. A design is signed off only when the last line of `signoff run` is `SIGNOFF PASS`. `SIGNOFF OPEN` means that every failure is on the list of open items in [signoff/pending](signoff/pending), which `.ci/run` prints. `make crossings` runs the shortest bench of each block at the crossings of the corners, outside CI, and writes [doc/crossings.rst](doc/crossings.rst). While you work, run one bench at one corner:
 
 ```
 signoff sim signoff/baobab_guard.toml stress --corner tt
 ```
 
-`make trade` redraws the plot of the trigger arrangements and needs matplotlib from PyPI (set PYTHON to an interpreter that has it).
+`make trade` redraws the plot of the trigger arrangements and needs matplotlib from PyPI (set PYTHON to an interpreter that has it). `make pulse_sweep` runs the clamp model's stepped pulse sweep at typical, outside CI, in about five minutes, and writes doc/pulse_sweep.csv and doc/pulse_sweep.png. matplotlib is not installed on this machine, so that plot is drawn by scripts/pulse_plot.tcl with ImageMagick's convert.
 
 The corners are tt (3.3 V, 27 C), ss_cold (3.0 V, 0 C, high resistance and capacitance) and ff_hot (3.6 V, 85 C, low resistance and capacitance), with VCCD at 1.8 V, 1.6 V and 1.95 V. The leakage row runs at 85 C at every corner.
 
@@ -89,5 +92,7 @@ The corners are tt (3.3 V, 27 C), ss_cold (3.0 V, 0 C, high resistance and capac
 | sfdr | [benches/sfdr.sp](benches/sfdr.sp) | 2 Vpp 10 kHz tone at 1.5 V through 10 kOhm, eight coherent periods, spectrum by [scripts/sfdr.tcl](scripts/sfdr.tcl) |
 | idle | [benches/idle.sp](benches/idle.sp) | Power-up, select, settle, static current of VDD and VCCD |
 | channel | [benches/channel.sp](benches/channel.sp) | bg_select in Icarus through d_cosim, both power-up orders, each channel selected in turn, measured by [scripts/select_error.tcl](scripts/select_error.tcl) |
+| model | command [scripts/clamp_model.tcl](scripts/clamp_model.tcl) fit, decks in [model/](model) | Kit devices at the drawn sizes and slow current ramps of the extracted bg_clamp, the fit of bg_clamp_va, then the clamp_stress pulse on the extracted cell and on the model, peak_error_v |
+| pulse_sweep | command scripts/clamp_model.tcl sweep | The model from 0.1 A to 2 A in 0.1 A steps in each polarity, and the extracted cell at six of those currents, outside sign-off |
 
 Every bench drives the pads through 10 kOhm, loads AOUT with a 5 pF kit MIM and drives the select pins from sky130_fd_sc_hd__buf_2 cells on VCCD. The switch and level shifter schematics carry junction areas and estimated wire loads. The clamp schematic carries junction areas only, because its wire loads left it once the cell was drawn (LVS admits no ideal element), so the whole-channel rows run without the clamp's wiring capacitance (2.3 pF from X to VSS and 1.0 pF from PAD to X in the extraction), which only the clamp cell row sees. The well junctions are PDK diode stand-ins without the PDK's internal series resistance, and the p-well of the primary pair has an estimated tap resistance (see the design notes).
