@@ -95,7 +95,7 @@ proc read_netlist {path} {
     return [dict create primary $primary secondary $secondary card $card wiring [clampfit::wiring $lines $wiring_pairs]]
 }
 
-# Characterise the kit devices and fit the finger, passives and trigger drive
+# Measure the kit devices and fit one finger
 proc characterise {netlist} {
     global header tool
     set run [run_deck devices devices.sp [list @HEADER@ $header @FINGER@ [dict get $netlist card]]]
@@ -176,9 +176,10 @@ proc ramps {name clamp gates parameters} {
     set gates_a [records::vector $tool $record vga $path]
     set gates_b [records::vector $tool $record vgb $path]
 
-    # Take each polarity from its half of the ramp up to its largest current. The
-    # trigger is fitted from 1 mA up, because the first steps of the negative ramp
-    # leave the trigger wells to settle for longer than a step.
+    # Take each polarity from its half of the ramp, which changes sign at 400 us,
+    # up to its largest current. The trigger is fitted from 1 mA up, because the
+    # first steps of the negative ramp leave the trigger wells to settle for
+    # longer than a step.
     set result [dict create]
     foreach polarity {positive negative} sign {1 -1} {
         set voltages {}
@@ -285,6 +286,7 @@ proc fit_command {} {
 
     set extracted_peaks [dict create]
     set model_peaks [dict create]
+    set figures {}
     foreach polarity {positive negative} amplitude {1500 -1500} {
         lassign [stress stress_extracted_$polarity $extracted_clamp $amplitude] pad muxin well
         dict set extracted_peaks $polarity $pad

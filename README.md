@@ -77,7 +77,7 @@ make test
 signoff sim signoff/baobab_guard.toml stress --corner tt
 ```
 
-`make trade` redraws the plot of the trigger arrangements and needs matplotlib from PyPI (set PYTHON to an interpreter that has it). `make pulse_sweep` runs the clamp model's stepped pulse sweep at typical, outside CI, in about five minutes, and writes doc/pulse_sweep.csv and doc/pulse_sweep.png. matplotlib is not installed on this machine, so that plot is drawn by scripts/pulse_plot.tcl with ImageMagick's convert.
+`make trade` redraws the plot of the trigger arrangements and needs matplotlib from PyPI (set PYTHON to an interpreter that has it). `make pulse_sweep` runs the clamp model's stepped pulse sweep at typical, outside CI, in a few minutes, and writes doc/pulse_sweep.csv and doc/pulse_sweep.png. matplotlib is not installed on this machine, so that plot is drawn by scripts/pulse_plot.tcl with ImageMagick's convert.
 
 The corners are tt (3.3 V, 27 C), ss_cold (3.0 V, 0 C, high resistance and capacitance) and ff_hot (3.6 V, 85 C, low resistance and capacitance), with VCCD at 1.8 V, 1.6 V and 1.95 V. The leakage row runs at 85 C at every corner.
 
