@@ -7,17 +7,20 @@ CELLS := bg_clamp bg_switch bg_lshift
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 PROBES := build/stress/probes.spice
 LOGIC := build/logic/bg_select.vvp
+MODEL := build/model/bg_clamp_va.osdi
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists probes logic logic_bench flow layout extracted png channel test unit signoff crossings trade datasheet clean
+.PHONY: all netlists probes logic logic_bench flow model layout extracted png channel test unit signoff crossings trade pulse_sweep datasheet clean
 
-all: netlists probes logic layout channel
+all: netlists probes logic model layout channel
 
 netlists: $(NETLISTS)
 
 probes: $(PROBES)
 
 logic: $(LOGIC)
+
+model: $(MODEL)
 
 # netlist each leaf with its .subckt lines kept, since the deck levels above include it
 build/xschem/%.spice: xschem/%.sch
@@ -68,23 +71,27 @@ logic_bench:
 flow:
 	tclsh flow/run.tcl
 
+$(MODEL): model/bg_clamp_va.va
+	@mkdir -p build/model
+	openvaf $< -o $@
+
 # whole channel at typical, outside sign-off
-channel: netlists logic layout extracted
+channel: netlists logic model layout extracted
 	signoff sim signoff/baobab_guard.toml channel --corner tt
 
-test: netlists probes logic layout extracted unit signoff
+test: netlists probes logic model layout extracted unit signoff
 
 unit:
 	tclsh tests/run.tcl
 
-signoff: netlists probes logic layout extracted
+signoff: netlists probes logic model layout extracted
 	@status=0; for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
 	  signoff run $$config || status=1; \
 	done; exit $$status
 
 # shortest bench of each block at the crossings of the corners, outside CI, on two cores
-crossings: netlists probes logic layout extracted
+crossings: netlists probes logic model layout extracted
 	tclsh scripts/crossings.tcl
 
 clean:
@@ -97,6 +104,11 @@ trade: doc/trade/trade.png
 doc/trade/trade.png: doc/trade/trade.csv doc/trade/trade.py
 	$(PYTHON) doc/trade/trade.py doc/trade/trade.csv $@
 
+# stepped pulse sweep of the clamp model at typical, outside CI
+pulse_sweep: netlists model layout extracted
+	signoff sim signoff/baobab_guard.toml pulse_sweep --corner tt --samples 0 -j 1 --out build/signoff/pulse_sweep
+	tclsh scripts/pulse_plot.tcl doc/pulse_sweep.csv doc/pulse_sweep.png
+
 # datasheet plots, outside CI, one simulation at a time
 SHEET_PYTHON := build/venv/bin/python
 SHEET_RUNS := build/signoff
@@ -107,16 +119,16 @@ $(SHEET_PYTHON):
 	python3 -m venv build/venv
 	build/venv/bin/pip install matplotlib numpy
 
-datasheet: netlists probes logic layout extracted $(SHEET_PYTHON)
+datasheet: netlists probes logic model layout extracted $(SHEET_PYTHON)
 	$(SHEET_SIM) trigger --corner tt $(SHEET_OPTIONS) --out $(SHEET_RUNS)/sheet_trigger
 	$(SHEET_SIM) leakage --corner tt $(SHEET_OPTIONS) --out $(SHEET_RUNS)/sheet_leakage
 	$(SHEET_SIM) ron --corner tt,ss_cold,ff_hot $(SHEET_OPTIONS) --out $(SHEET_RUNS)/sheet_ron
 	$(SHEET_SIM) sfdr --corner tt $(SHEET_OPTIONS) --out $(SHEET_RUNS)/sheet_sfdr
-	signoff sim doc/plots/datasheet.toml release --corner tt $(SHEET_OPTIONS) --out $(SHEET_RUNS)/sheet_release
+	signoff sim doc/plots/datasheet.toml release_polarities --corner tt $(SHEET_OPTIONS) --out $(SHEET_RUNS)/sheet_release
 	tclsh scripts/sfdr.tcl -file $(SHEET_RUNS)/sheet_sfdr/spec/sfdr/tt/sfdr_record.txt -spectrum $(SHEET_RUNS)/sheet_sfdr/spectrum.txt
 	$(SHEET_PYTHON) doc/plots/datasheet.py --out doc/plots \
 	  --trigger $(SHEET_RUNS)/sheet_trigger/spec/trigger/tt \
 	  --leakage $(SHEET_RUNS)/sheet_leakage/spec/leakage/tt_temp_85 \
 	  --ron $(SHEET_RUNS)/sheet_ron/spec/ron \
 	  --spectrum $(SHEET_RUNS)/sheet_sfdr/spectrum.txt \
-	  --release $(SHEET_RUNS)/sheet_release/spec/release/tt
+	  --release $(SHEET_RUNS)/sheet_release/spec/release_polarities/tt

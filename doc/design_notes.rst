@@ -213,7 +213,42 @@ Unknown register hidden on the RTL
 
 A copy of bg_select whose register had no reset gave only 4 unknown output bits in the Icarus reset test on the RTL, all from the one sample taken before the clock started. From the first clock edge on, Icarus took the else branch of each if whose condition was unknown, and the register settled to all off although nothing had reset it. A later sample alone would have passed the copy. The reset test now also runs on a netlist that Yosys maps onto sky130_fd_sc_hd cells, whose functional models carry the unknown through the logic. The same copy gives 36 unknown output bits there.
 
+Whole channel on the extracted clamp
+------------------------------------
+
+The first runs of the whole channel on the extracted clamp stopped in two benches. The stress bench lost convergence at 148.7 ns of case 10 in the finger copy of MA, and the trigger bench could not find its device currents, because it read them from schematic instance names (@m.xdut.xta1 and others) while the extracted devices are numbered. Once VSS returned through the 0.1 Ohm package resistance instead of a zero-volt source, every stress case ran on the extraction with the default options, and no change of trtol or gear was needed. The trigger bench now reads the primary's current from copies of one MA and one MB finger, and the stack current from a copy of TA4, each driven by the clamp's own nodes through voltage-controlled sources. The copies carry the same names on both netlists and load nothing. The primary current in the negative polarity is now MB's channel alone (0.89 mA of the 1 mA at tt), since RX and the junctions of X are no longer counted in it.
+
+Oxide of TA1 after a double pulse, schematic against extraction
+---------------------------------------------------------------
+
+When a -1 A pulse follows a +1 A pulse, TA1 held 7.59 V from gate to source at ss_cold on the clamp schematic, and 6.04 V on the extracted clamp. With the wiring capacitance of the layout, MA turns on harder during the first pulse, so the pad falls from 9.0 V to 5.9 V within it, and MA stays on for about 1.8 us after it while GA discharges through RGA. The pad then rests near 0.7 V instead of 2.6 V when the second pulse starts, and NA1 follows it down. The row is judged on the extraction and met. Clamping NA1 to PAD with a diode-connected device remains the fix if the layout changes the coupling of GA.
+
+Model nodes lost to lower case
+------------------------------
+
+The first model ramp stopped with 'RHS "v(ndut#ga)" invalid'. signoff runs ngspice with ngbehavior=hsa, which lowers the case of every name in the deck, while OSDI names the inner nodes of a model as they are written in the Verilog-A source (GA). The inner nodes of bg_clamp_va are now written in lower case (ga, gb, gc, gd, y and the diode nodes), and the decks probe them as ndut#ga and ndut#gb.
+
+Trigger fit on unsettled ramp points
+------------------------------------
+
+The first trigger fit took every point of the slow current ramps from 20 uA up and left an rms error of 0.52 and 0.66 in ln(current). On the first steps of the negative ramp V(VSS, X) moved between 5.2 V and 6.3 V while the trigger wells settled, and the positive half also held the ramp back down from 1 A, where the triggers still kept their charge. Each half is now taken only up to its largest current and fitted from 1 mA of pad current on, and the error fell to 0.05.
+
+Forward-biased drain in the model channel
+-----------------------------------------
+
+The forward channel fits with a slope factor of 2.4, because the factor also takes up the velocity saturation of the 1 um channel. With the drain below the well, the EKV form then turned the forward bias into 2.4 times as much gate drive, and against the kit finger the reverse current came out up to 150 % high with the gate between 1 V below the well and the well itself, and 25 % high where MA works under -1 A. Under -1 A the model's pad peaked 0.13 V too low (7.61 V against 7.74 V). Fitting both regions with one slope factor put 10 % to 15 % of error on forward saturation, where the +1 A peak is set. The forward bias that the channel sees is now limited to vbody tanh(Vd / vbody), and vbody is fitted on its own (0.31 V at tt), which holds the reverse region within 5 % where the returning device of each pair works.
+
+Gate network fault refused by the extraction
+--------------------------------------------
+
+The first draft of fault_model changed only cca_size in layout/bg_clamp.tcl. `make extracted` then stopped, because signoff extract refuses a layout that does not match its schematic (XCcA of area 1296 against 3969), and a failed build catches nothing. The fault now carries the wrong size in both views, as a slip in the sizes that both follow would, so that LVS passes and only the model, which keeps the drawn size, disagrees.
+
+Model trigger has no memory
+---------------------------
+
+Below about 1 A the model's pad peaks up to 0.72 V above the extracted cell (pulse sweep at 0.3 A and 0.5 A), although the two agree within 0.05 V on the edge. The transistors' trigger opens MPA on the fast edge through CPA and keeps it open while RPA recharges PA, so the gate is held and the pad falls after the edge. The model's trigger is a static I-V of the voltage across it, so its gate decays through the gate resistor and its pad creeps up to the end of the pulse. The model is kept static, as its peak then bounds the transistors from above, and the pulse sweep runs the extracted cell at six currents beside it. A trigger node with CPA, RPA and MPA's drive would remove the difference.
+
 wrdata names a vector as it is written
 --------------------------------------
 
-The release bench first wrote its records with ``wrdata release_positive.txt v(pad) ...``, and the header then read v(pad), so the shared record reader, which looks v(pad) up under pad, refused them. wrdata names each vector exactly as the command gives it, and a bare node name or source#branch only when the command uses that form. The release, trigger and ron benches now write bare node names and source#branch, as the leakage and stress benches do.
+The datasheet's release bench first wrote its records with ``wrdata release_positive.txt v(pad) ...``, and the header then read v(pad), so the shared record reader, which looks v(pad) up under pad, refused them. wrdata names each vector exactly as the command gives it, and a bare node name or source#branch only when the command uses that form. The datasheet's release bench and the trigger and ron benches now write bare node names and source#branch, as the leakage and stress benches do.
