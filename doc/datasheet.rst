@@ -108,6 +108,9 @@ Each result names the run that made it and the netlist that the run simulated. T
    * - logic
      - ``signoff sim signoff/baobab_guard.toml logic flow --corner tt --samples 0`` on the commit "Run the select logic through the stock OpenROAD flow at the slow and fast corners, as the flow bench"
      - bg_select RTL and its netlist mapped on sky130_fd_sc_hd cells, and the routed block with extracted parasitics
+   * - model
+     - ``signoff sim signoff/baobab_guard.toml model --corner tt`` on the commit "Verilog-A model of the clamp, fitted from kit devices and the extracted cell, and its agreement bench", and ``make pulse_sweep`` for the sweep recorded in doc/pulse_sweep.csv
+     - Verilog-A model bg_clamp_va beside the extracted bg_clamp, each with its well junctions and a deselected bg_switch schematic
    * - datasheet
      - ``make datasheet``, which runs the trigger, leakage, sfdr and release benches at tt and the ron bench at every corner, on the same circuit as the sign-off run
      - As the sign-off run, and the bg_switch schematic with bg_lshift for the on-resistance
@@ -191,10 +194,10 @@ The table gives every row of the specification, the project's own gate-oxide row
    * - Model against extracted clamp, peak pad voltage at 1 A (model_agreement)
      - at most 0.5 V
      -
+     - 0.024 V
      -
-     -
-     - model bench
-     - open
+     - model, tt only
+     - met
    * - Select logic testbench failures (logic_bench)
      - 0
      -
@@ -266,7 +269,7 @@ The table gives every row of the specification, the project's own gate-oxide row
      - sign-off
      - missed at ss_cold
 
-The slack rows give the worse of the flow's own slow and fast Liberty corners, and the logic rows from a digital simulation, so neither has a SPICE corner. The model row waits for the Verilog-A model of the clamp, which is listed as open in signoff/pending. Note that the sign-off tool labels the whole-channel figures "schematic" because the switch and the level shifter are not drawn, although the clamp in those runs is the extracted cell.
+The slack rows give the worse of the flow's own slow and fast Liberty corners, and the logic rows from a digital simulation, so neither has a SPICE corner. The model row is judged at typical only, as the specification asks. Note that the sign-off tool labels the whole-channel figures "schematic" because the switch and the level shifter are not drawn, although the clamp in those runs is the extracted cell.
 
 Trigger
 -------
@@ -376,11 +379,22 @@ A source of higher impedance, such as a 10 kOhm electrode alone, was not simulat
 Pulse sweep
 -----------
 
-The Verilog-A model of the clamp carries the stepped pulse sweep from 0.1 A to 2 A, and its peak pad voltage at 1 A is held against the extracted clamp by the row model_agreement. The model is not merged yet, so its figures and the plot below are missing and the row is open.
+The Verilog-A model of the clamp (bg_clamp_va) carries the stepped pulse sweep from 0.1 A to 2 A in 0.1 A steps in each polarity, through the stress source scaled in voltage behind 1.5 kOhm. The extracted cell runs at six of those currents beside it as a check. No current up to 2 A takes the pad above 10.5 V or MUXIN above 6.5 V.
 
 .. figure:: pulse_sweep.png
 
-   Stepped pulse sweep from 0.1 A to 2 A (``make pulse_sweep``, tt, Verilog-A model of bg_clamp).
+   Peak pad and MUXIN voltage against pulse current, 100 ns with 1 ns edges (model run, ``make pulse_sweep``, tt, Verilog-A model with the extracted bg_clamp at six currents).
+
+============================ ============ ============ ============ ============
+Peak pad voltage (model run) Model, +     Model, -     Extracted, + Extracted, -
+============================ ============ ============ ============ ============
+0.5 A (V)                    6.53         6.59         5.81         5.87
+1.0 A (V)                    7.47         7.73         7.49         7.74
+1.5 A (V)                    8.36         8.83         8.39         8.85
+2.0 A (V)                    8.94         9.63         8.96         9.64
+============================ ============ ============ ============ ============
+
+From 1 A up the model and the extracted cell agree within 0.03 V on the pad. Below 1 A the model's peak is up to 0.72 V higher, because its trigger is described by a static I-V and does not hold the gate after the edge as the transistors do, so there the model bounds the clamp from above. MUXIN peaks at 2.64 V in the model and 2.61 V in the extracted cell, both at -2 A. Note that the clamp cell runs alone here, so these peaks lie below those of the whole channel in the stress results.
 
 Area
 ----
