@@ -1,7 +1,7 @@
 Baobab-Guard datasheet
 ======================
 
-Baobab-Guard is a protected analog input for ECG and bioimpedance electrodes on SKY130. It takes four electrodes, protects each one with its own clamp, and passes one of them at a time to your front end through a 4:1 transmission-gate mux. Each pad is rated for a 1 A, 100 ns pulse with 1 ns edges in either polarity, which stands for 1.5 kV human-body model through 1.5 kOhm, with the chip powered or unpowered. The signal path keeps at least 80 dB SFDR for a 2 Vpp tone from a 10 kOhm electrode.
+Baobab-Guard is a protected analog input for ECG and bioimpedance electrodes on SKY130. It takes four electrodes, protects each one with its own clamp, and passes one of them at a time to your front end through a 4:1 transmission-gate mux. Each pad is designed to survive a 1 A, 100 ns pulse with 1 ns edges in either polarity, which stands for 1.5 kV human-body model through 1.5 kOhm, with the chip powered or unpowered. That is shown in simulation only (see What was not simulated). The signal path keeps at least 80 dB SFDR for a 2 Vpp tone from a 10 kOhm electrode.
 
 Each pad has a dual-direction clamp of 5 V devices (bg_clamp). A back-to-back NMOS pair in one isolated p-well carries the pulse in both polarities, and a trigger built from a stack of diode-connected 5 V NMOS turns it on near 6.7 V, well below the breakdown of its junctions. A 1 kOhm poly resistor and a small secondary clamp behind it protect the mux. The mux switch (bg_switch) holds its wells at the highest of VDD, its input and its output, so no junction ties a pad to an unpowered VDD. The select pins pass through a level shifter (bg_lshift) from VCCD to VDD, and the select logic (bg_select) breaks one channel before it makes the next.
 
