@@ -102,11 +102,11 @@ scripts/logic.tcl compiles and runs both tests and is the command of the logic b
 Flow
 ~~~~
 
-flow/run.tcl takes bg_select through the stock OpenROAD flow scripts (platform sky130hd) from flow/config.mk and flow/constraint.sdc, in a work folder build/flow that it empties first. You run it with `make flow`, and it takes about one minute. The flow repairs timing at two Liberty corners of the PDK, slow (ss, 1.60 V, 100 C) and fast (ff, 1.95 V, -40 C), with a hold margin of 0.1 ns. Each lies at or beyond the ends of the VCCD range (1.6 V to 1.95 V) and of the 0 C to 85 C range. The constraints are a 250 ns clock with 0.5 ns uncertainty, input and output delays of 50 ns (20% of the period), a buf_2 driver on every input, 20 fF on every select output, and a timing derate of 5% (0.95 early, 1.05 late). A select changes at most once per sample of the front end, which samples at a few kHz, so a 4 MHz clock is ample. The die is fixed at 60 um by 60 um, because the core of a few dozen cells would be narrower than the pitch of the platform's power straps.
+flow/run.tcl takes bg_select through the stock OpenROAD flow scripts (platform sky130hd) from flow/config.mk and flow/constraint.sdc, in a work folder build/flow that it empties first. You run it with `make flow`, and it takes about one minute. The flow repairs timing at two Liberty corners of the PDK, slow (ss, 1.60 V, 100 C) and fast (ff, 1.95 V, -40 C), with a hold margin of 0.1 ns. The slack is then read at four corners, slow and fast with cold (ss, 1.60 V, -40 C) and hot (ff, 1.95 V, 100 C), because at 1.60 V the cells are slower cold than hot and at 1.95 V faster hot than cold in some arcs, so neither temperature end alone bounds the 0 C to 85 C range. Each corner lies at or beyond the ends of the VCCD range (1.6 V to 1.95 V). The constraints are a 250 ns clock with 0.5 ns uncertainty, input and output delays of at most 50 ns (20% of the period) and at least zero, since a sequencer on the same clock can change an input one clock-to-output delay after the edge, a buf_2 driver on every input, 20 fF on every select output, and a timing derate of 5% (0.95 early, 1.05 late). A select changes at most once per sample of the front end, which samples at a few kHz, so a 4 MHz clock is ample. The die is fixed at 60 um by 60 um, because the core of a few dozen cells would be narrower than the pitch of the platform's power straps.
 
-After the flow, flow/slack.tcl reads the final database and its parasitics, extracted by OpenRCX, with both corners and the project's own constraints, and reports the worst setup and hold slack of each corner. The script prints the worst of each over the two corners. Its route_violations figure is the sum of the detailed router's remaining DRC violations, the nets with an antenna violation, and the signal nets of the final database that have no wire. The flow's own `make lvs` does not work as installed and is not run, and the flow's GDS is not checked by DRC or LVS in this project. The parasitics come from the platform's single extraction corner, so the two corners differ in their cells only.
+After the flow, flow/slack.tcl reads the final database and its parasitics, extracted by OpenRCX, with the four corners and the project's own constraints, and reports the worst setup and hold slack of each corner. The script prints the worst of each over the four corners. Its route_violations figure is the sum of the detailed router's remaining DRC violations, the nets with an antenna violation, and the signal nets of the final database that have no wire. The flow's own `make lvs` does not work as installed and is not run, and the flow's GDS is not checked by DRC or LVS in this project. The parasitics come from the platform's single extraction corner, so the corners differ in their cells only.
 
-The table gives the results of `signoff sim signoff/baobab_guard.toml logic flow --corner tt --samples 0` on the commit "Run the select logic through the stock OpenROAD flow at the slow and fast corners, as the flow bench". The logic figures come from the RTL and the mapped cells, and the flow figures from the routed layout with extracted parasitics.
+The table gives the results of `signoff sim signoff/baobab_guard.toml logic flow --corner tt --samples 0` for the logic rows on the commit "Run the select logic through the stock OpenROAD flow at the slow and fast corners, as the flow bench", and of `make flow` for the flow rows on the commit "Time the select logic at both temperature ends of each supply corner, with inputs and outputs that may change right after the edge". The logic figures come from the RTL and the mapped cells, and the flow figures from the routed layout with extracted parasitics.
 
 ============================================= ==================== ============
 Figure                                        Result               Limit
@@ -114,11 +114,11 @@ Figure                                        Result               Limit
 Testbench failures                            0                    0
 Unknown output bits after reset (RTL, gates)  0                    0
 Routing violations (DRC, antenna, unrouted)   0                    0
-Worst setup slack                             195.08 ns (slow)     at least 0
-Worst hold slack                              0.111 ns (fast)      at least 0
+Worst setup slack                             192.52 ns (cold)     at least 0
+Worst hold slack                              0.097 ns (fast)      at least 0
 ============================================= ==================== ============
 
-The routed block holds 74 cells with 480 um2 of cell area, 20% of the core. They are 4 flip-flops, 25 logic gates, 3 clock buffers and 12 buffers that the flow inserted at the ports and for hold, and the rest are tap cells. After clock tree synthesis the flow found 4 hold endpoints below its margin of 0.1 ns and inserted 4 delay cells. The worst hold path now runs from one select flip-flop to another at the fast corner.
+After clock tree synthesis the flow found 8 hold endpoints below its margin of 0.1 ns and inserted 16 hold buffers, and the design area is 601 um2 (25% of the core). The worst hold path is at the fast corner, 0.097 ns, just under the flow's own margin because the sign-off timing adds the 5% derate.
 
 Budgets
 -------

@@ -106,7 +106,7 @@ Each result names the run that made it and the netlist that the run simulated. T
      - ``signoff sim signoff/bg_clamp.toml clamp_stress --corner tt,ss_cold,ff_hot`` on the same circuit
      - bg_clamp extracted from its layout, loaded by a deselected bg_switch schematic
    * - logic
-     - ``signoff sim signoff/baobab_guard.toml logic flow --corner tt --samples 0`` on the commit "Run the select logic through the stock OpenROAD flow at the slow and fast corners, as the flow bench"
+     - ``signoff sim signoff/baobab_guard.toml logic flow --corner tt --samples 0`` on the commit "Run the select logic through the stock OpenROAD flow at the slow and fast corners, as the flow bench", and ``make flow`` for the slack rows on the commit "Time the select logic at both temperature ends of each supply corner, with inputs and outputs that may change right after the edge"
      - bg_select RTL and its netlist mapped on sky130_fd_sc_hd cells, and the routed block with extracted parasitics
    * - model
      - ``signoff sim signoff/baobab_guard.toml model --corner tt`` on the commit "Verilog-A model of the clamp, fitted from kit devices and the extracted cell, and its agreement bench", and ``make pulse_sweep`` for the sweep recorded in doc/pulse_sweep.csv
@@ -221,14 +221,14 @@ The table gives every row of the specification, the project's own gate-oxide row
      - met
    * - Setup slack of the select logic, 5% derate (flow_setup)
      - at least 0 ns
-     - 195.08 ns (slow)
+     - 192.52 ns (cold)
      -
      -
      - logic
      - met
    * - Hold slack of the select logic, 5% derate (flow_hold)
      - at least 0 ns
-     - 0.111 ns (fast)
+     - 0.097 ns (fast)
      -
      -
      - logic
@@ -269,7 +269,7 @@ The table gives every row of the specification, the project's own gate-oxide row
      - sign-off
      - missed at ss_cold
 
-The slack rows give the worse of the flow's own slow and fast Liberty corners, and the logic rows from a digital simulation, so neither has a SPICE corner. The model row is judged at typical only, as the specification asks. Note that the sign-off tool labels the whole-channel figures "schematic" because the switch and the level shifter are not drawn, although the clamp in those runs is the extracted cell.
+The slack rows give the worst of four Liberty corners (ss and ff at 1.60 V and 1.95 V, each at -40 C and 100 C), and the logic rows from a digital simulation, so neither has a SPICE corner. The model row is judged at typical only, as the specification asks. Note that the sign-off tool labels the whole-channel figures "schematic" because the switch and the level shifter are not drawn, although the clamp in those runs is the extracted cell.
 
 Trigger
 -------

@@ -11,7 +11,7 @@ export PLATFORM = sky130hd
 export VERILOG_FILES = $(FLOW_DIR)/../rtl/bg_select.sv
 export SDC_FILE = $(FLOW_DIR)/constraint.sdc
 
-# Repair at the slow and fast ends of VCCD
+# Repair at the slow and fast ends of VCCD, timed at four corners by slack.tcl
 # The slow corner is 1.60 V at 100 C and the fast one 1.95 V at -40 C, since
 # the PDK has no Liberty at the 0 C and 85 C ends of the chip's range.
 export CORNERS = slow fast

@@ -11,8 +11,12 @@ set_clock_uncertainty 0.5 [get_clocks clk]
 set_clock_transition 1.0 [get_clocks clk]
 
 # Time the inputs from the sequencer and the outputs to the level shifters
-set_input_delay [expr {0.2 * $period}] -clock clk [get_ports {rst_n en ch[*]}]
-set_output_delay [expr {0.2 * $period}] -clock clk [get_ports {sel[*]}]
+# The earliest arrival is taken as zero, since a sequencer on the same clock
+# can change an input one clock-to-output delay after the edge.
+set_input_delay -max [expr {0.2 * $period}] -clock clk [get_ports {rst_n en ch[*]}]
+set_input_delay -min 0.0 -clock clk [get_ports {rst_n en ch[*]}]
+set_output_delay -max [expr {0.2 * $period}] -clock clk [get_ports {sel[*]}]
+set_output_delay -min 0.0 -clock clk [get_ports {sel[*]}]
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [get_ports {clk rst_n en ch[*]}]
 set_load 0.02 [get_ports {sel[*]}]
 

@@ -6,7 +6,7 @@ package require json
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 set stages {synth floorplan place cts route finish}
-set corners {slow fast}
+set corners {slow cold fast hot}
 
 proc fail {message} {
     puts stderr "flow: $message"
@@ -110,6 +110,8 @@ if {$reports eq ""} {
     set liberty [file join $env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd lib]
     set slow_lib [file join $liberty sky130_fd_sc_hd__ss_100C_1v60.lib]
     set fast_lib [file join $liberty sky130_fd_sc_hd__ff_n40C_1v95.lib]
+    set cold_lib [file join $liberty sky130_fd_sc_hd__ss_n40C_1v60.lib]
+    set hot_lib [file join $liberty sky130_fd_sc_hd__ff_100C_1v95.lib]
 
     # Run the stock flow from a clean work folder, one stage at a time
     file delete -force $work
@@ -126,7 +128,7 @@ if {$reports eq ""} {
         puts "flow: $stage done in [expr {[clock seconds] - $start}] s"
     }
 
-    # Time the finished design at both corners with the project's constraints
+    # Time the finished design at every corner with the project's constraints
     set results [file join $work results sky130hd bg_select base]
     set reports [file join $work figures]
     file mkdir $reports
@@ -136,6 +138,8 @@ if {$reports eq ""} {
     set env(RESULTS) $results
     set env(SLOW_LIB) $slow_lib
     set env(FAST_LIB) $fast_lib
+    set env(COLD_LIB) $cold_lib
+    set env(HOT_LIB) $hot_lib
     set env(SDC) [file join $root flow constraint.sdc]
     if {[catch {exec openroad -exit -no_init -threads 1 [file join $root flow slack.tcl] \
             >& [file join $reports slack.log]}]} {

@@ -45,6 +45,10 @@ expect known $known 6 12.5 0.25
 # Corners swapped, so each worst lies at the other corner
 expect corners_swapped [variant swapped {{slack slow} {slack fast} {slack fast} {slack slow}}] 6 12.5 0.25
 
+# Worst at the cold and hot corners, which the slow and fast ones do not bound
+expect cold_setup [variant cold {{cold setup 14.0000} {cold setup 11.0000}}] 6 11.0 0.25
+expect hot_hold [variant hot {{hot hold 0.4000} {hot hold 0.1500}}] 6 12.5 0.15
+
 # Negative slack keeps its sign and stays the worst
 expect negative_setup [variant negative {{slow setup 12.5000} {slow setup -1.2500}}] 6 -1.25 0.25
 expect negative_hold [variant negative_hold {{slow hold 1.5000} {slow hold -0.0500}}] 6 12.5 -0.05

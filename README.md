@@ -34,13 +34,13 @@ The whole-channel rows come from `signoff run signoff/baobab_guard.toml` (run fo
 | Model against extracted clamp, peak pad voltage at 1 A | at most 0.5 V | 0.024 V | tt only | model and extracted clamp | met |
 | Select logic testbench failures | 0 | | 0 (Icarus, no corner) | RTL | met |
 | Unknown select outputs after reset | 0 | | 0 (Icarus, no corner) | RTL and mapped cells | met |
-| Routing violations of the select logic | 0 | | 0 (slow and fast) | routed layout | met |
-| Setup slack of the select logic, 5% derate | at least 0 ns | | 195.08 ns (slow) | routed layout, extracted | met |
-| Hold slack of the select logic, 5% derate | at least 0 ns | | 0.111 ns (fast) | routed layout, extracted | met |
+| Routing violations of the select logic | 0 | | 0 (routed once) | routed layout | met |
+| Setup slack of the select logic, 5% derate | at least 0 ns | | 192.52 ns (cold) | routed layout, extracted | met |
+| Hold slack of the select logic, 5% derate | at least 0 ns | | 0.097 ns (fast) | routed layout, extracted | met |
 | Stretch: trigger voltages match | at most 0.3 V | 6.3 mV | 37 mV (tt mismatch) | extracted clamp | met |
 | Stretch: SFDR | at least 90 dB | 93.1 dB | 89.8 dB (ss_cold) | extracted clamp | missed |
 
-The select logic rows come from `signoff sim signoff/baobab_guard.toml logic flow --corner tt --samples 0` (commit "Run the select logic through the stock OpenROAD flow at the slow and fast corners, as the flow bench"). The logic bench runs in Icarus and the flow bench times its own slow and fast Liberty corners, so neither has a SPICE corner ([doc/architecture.rst](doc/architecture.rst), section Select logic).
+The select logic rows come from `signoff sim signoff/baobab_guard.toml logic flow --corner tt --samples 0` (commit "Run the select logic through the stock OpenROAD flow at the slow and fast corners, as the flow bench") and, for the slack after the constraints gained their earliest arrivals and cold and hot corners, from `make flow` (commit "Time the select logic at both temperature ends of each supply corner, with inputs and outputs that may change right after the edge"). The logic bench runs in Icarus and the flow bench times its own slow and fast Liberty corners, so neither has a SPICE corner ([doc/architecture.rst](doc/architecture.rst), section Select logic).
 
 The model row comes from the model bench alone (`signoff sim signoff/baobab_guard.toml model --corner tt`), with the model and the extracted clamp cell under the clamp_stress pulse, and not from a sign-off run. The model's stepped pulse sweep from 0.1 A to 2 A (`make pulse_sweep`, [doc/pulse_sweep.csv](doc/pulse_sweep.csv)) takes the pad to at most 9.63 V and MUXIN to at most 2.64 V, both at -2 A, so no current of the sweep breaks 10.5 V or 6.5 V. Below 1 A the model's peak is up to 0.72 V above the extracted cell's, because its trigger is static (see the Clamp model section of [doc/architecture.rst](doc/architecture.rst)).
 
@@ -102,7 +102,7 @@ The corners are tt (3.3 V, 27 C), ss_cold (3.0 V, 0 C, high resistance and capac
 | idle | [benches/idle.sp](benches/idle.sp) | Power-up, select, settle, static current of VDD and VCCD |
 | channel | [benches/channel.sp](benches/channel.sp) | bg_select in Icarus through d_cosim, both power-up orders, each channel selected in turn, measured by [scripts/select_error.tcl](scripts/select_error.tcl) |
 | logic | [scripts/logic.tcl](scripts/logic.tcl) | The self-checking testbench [tb/bg_select_tb.sv](tb/bg_select_tb.sv) and the reset test [tb/bg_select_reset_tb.sv](tb/bg_select_reset_tb.sv) in Icarus, the reset test on the RTL and on mapped sky130_fd_sc_hd cells |
-| flow | [flow/run.tcl](flow/run.tcl) | bg_select through the stock OpenROAD flow on sky130hd, then the worst slack of the routed block at the slow and fast corners by [flow/slack.tcl](flow/slack.tcl) |
+| flow | [flow/run.tcl](flow/run.tcl) | bg_select through the stock OpenROAD flow on sky130hd, then the worst slack of the routed block at four corners (ss and ff, each at -40 C and 100 C) by [flow/slack.tcl](flow/slack.tcl) |
 | model | command [scripts/clamp_model.tcl](scripts/clamp_model.tcl) fit, decks in [model/](model) | Kit devices at the drawn sizes and slow current ramps of the extracted bg_clamp, the fit of bg_clamp_va, then the clamp_stress pulse on the extracted cell and on the model, peak_error_v |
 | pulse_sweep | command scripts/clamp_model.tcl sweep | The model from 0.1 A to 2 A in 0.1 A steps in each polarity, and the extracted cell at six of those currents, outside sign-off |
 | release_polarities | [benches/release_polarities.sp](benches/release_polarities.sp) | The extracted bg_clamp alone from a pad resting at 3.6 V, +1 A and -1 A, then 6 us of recovery, measured by [scripts/release.tcl](scripts/release.tcl) (configuration doc/plots/datasheet.toml, for the datasheet only) |
