@@ -133,7 +133,7 @@ Secondary                     MC, MD 200 um, 3.6 pF        MUXIN at most 6.5 V
 Leakage at 3.6 V, 85 C        MA and MB 24 nA, stacks 5    50 nA in all, at ff_hot
                               nA, switch 7 nA
 SFDR, 1 V amplitude           harmonic at most 100 uV      80 dB
-Switch on-resistance          66 to 174 Ohm at ss_cold     at most 200 Ohm over 0.5 V to 2.5 V
+Switch on-resistance          92 to 182 Ohm at ss, 85 C    at most 200 Ohm over 0.5 V to 2.5 V
 Gate oxide under the stress   every probed 5 V device      7.5 V for 100 ns (doc/account.rst)
 Static current, tt            level shifters and logic     1 uA
 ============================= ============================ =====================================
@@ -258,5 +258,5 @@ Pulse sweep
 
 .. image:: pulse_sweep.png
 
-In the run recorded in doc/pulse_sweep.csv, no current up to 2 A takes the pad above 10.5 V or MUXIN above 6.5 V, and no point failed. The largest model peaks are 9.63 V on the pad and 2.64 V on MUXIN, both at -2 A. The extracted cell gives 9.64 V and 2.61 V there, and from 1 A up the two agree within 0.07 V on MUXIN and 0.03 V on the pad.
+In the run recorded in doc/pulse_sweep.csv, at tt, no current up to 2 A takes the pad above 10.5 V or MUXIN above 6.5 V, and no point failed. The current of each step is the source's amplitude over 1.5 kOhm, so the clamp takes slightly less (about 4.5% less at 0.1 A, where the pad stands near 7 V). From 1 A up the model reads up to 0.03 V below the extracted cell, so there the extracted points, not the model, carry the conclusion. The largest model peaks are 9.63 V on the pad and 2.64 V on MUXIN, both at -2 A. The extracted cell gives 9.64 V and 2.61 V there, and from 1 A up the two agree within 0.07 V on MUXIN and 0.03 V on the pad.
 

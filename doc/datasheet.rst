@@ -327,7 +327,7 @@ At 1.5 V (Ohm)                             99         134        89
 Highest (Ohm)                              130        173        102
 ========================================== ========== ========== ==========
 
-The series resistor of the clamp adds about 1 kOhm ahead of the switch, and your front end sees the electrode impedance in series with both.
+The slow process is worst hot rather than cold: at ss, 3.0 V and 85 C the switch measures 92 Ohm to 182 Ohm, 151 Ohm at 1.5 V (`signoff sim signoff/baobab_guard.toml ron --corner ss_cold --at temp=85`). The series resistor of the clamp adds about 1 kOhm ahead of the switch, and your front end sees the electrode impedance in series with both.
 
 Linearity
 ---------

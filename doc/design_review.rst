@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of Baobab-Guard was read by reviewers who had no part in it and saw only the specification and the plan. The first review (R1 to R11) came before any design work and worked from the model cards by hand. A second reading of the same plan added S1 to S4. Once the first cut had changed the mux and the clamp, a fresh reviewer read the specification and the revised plan (doc/architecture.rst) and added F1 to F7, working from the model cards and small simulations of its own. A review of the benches of the first cut added V1 to V8, and a review of the two-stage trigger added T1 to T4. Once the trigger and the switch had changed, a fresh reviewer read the specification and the new plan and added N1 to N4. Each row gives the failing case, its severity, the fix or the reason for none, and the bench that now covers it. A simulated figure is given where a bench produces one, with the corner and the netlist that it comes from.
+The plan of Baobab-Guard was read by reviewers who had no part in it and saw only the specification and the plan. The first review (R1 to R11) came before any design work and worked from the model cards by hand. A second reading of the same plan added S1 to S4. Once the first cut had changed the mux and the clamp, a fresh reviewer read the specification and the revised plan (doc/architecture.rst) and added F1 to F7, working from the model cards and small simulations of its own. A review of the benches of the first cut added V1 to V8, and a review of the two-stage trigger added T1 to T4. Once the trigger and the switch had changed, a fresh reviewer read the specification and the new plan and added N1 to N4. When the plan gained the clamp model, the select logic's flow and the whole channel on the extracted clamp, another fresh reviewer read the specification and that plan and added M1 to M10. Each row gives the failing case, its severity, the fix or the reason for none, and the bench that now covers it. A simulated figure is given where a bench produces one, with the corner and the netlist that it comes from.
 
 .. list-table::
    :header-rows: 1
@@ -241,3 +241,63 @@ The plan of Baobab-Guard was read by reviewers who had no part in it and saw onl
      - The generator of the stress bench rests at the pad's baseline from the operating point on, and the bench prints the pad's distance from its resting voltage just before the pulse.
      - stress bench (pad_rest_error_v)
      - 6.4 uV at tt; pad_peak_v 9.08 V at tt and 9.31 V at ff_hot, from 3.6 V (stress, extracted clamp, run build/signoff/full1)
+   * - M1
+     - moderate
+     - The SFDR budget allots nothing to the clamp, and the PAD-X junction of MA alone gives a second harmonic of 46 uV (-86.8 dBc) with minimum drains and 110 uV (-79.2 dBc) with 1 um drains, in the reviewer's clamp-only deck.
+     - No change. The drawn MA has minimum drain diffusion, and the sfdr bench runs on the extracted clamp at every corner. The 90 dB stretch goal stays missed at ss_cold.
+     - sfdr bench, extracted clamp
+     - 93.1 dB tt, 89.8 dB ss_cold, 91.4 dB ff_hot (sfdr, extracted clamp, run build/signoff/full1)
+   * - M2
+     - moderate
+     - The extraction is capacitance only, so the resistance of the 1 A path and an uneven share between fingers are not seen. 0.43 Ohm in series would use the 0.86 V margin of the -2 A sweep point.
+     - Not fixed. The wires of the 1 A path are sized by the current-density rule of the layout document, and every figure of the stress assumes an even share, because the extraction is capacitance only (the default of the sign-off tool). A resistance extraction of PAD, X and VSS is the next step.
+     - none yet
+     - The stress bench reports 1/72 of the current per finger by construction.
+   * - M3
+     - minor
+     - The plan gives no CPU time, and 78 separate stress runs at 24 s each would take 31 minutes.
+     - The stress bench runs its 16 cases in one ngspice run per corner with alterparam, so a corner takes about 6 to 8 minutes. The whole .ci/run took 20.7 minutes on 8 cores.
+     - .ci/run
+     - 20 min 40 s for .ci/run in a clean clone (commit "State that the pad rating of the datasheet rests on simulation")
+   * - M4
+     - minor
+     - The flow's slow corner at 100 C does not bound setup, because at 1.60 V the cells are up to 24% slower at -40 C, and at 1.95 V some arcs are faster at 100 C than at -40 C.
+     - The flow bench reads the slack at four corners: ss at 1.60 V and ff at 1.95 V, each at -40 C and 100 C.
+     - flow bench (setup_slack_ns, hold_slack_ns)
+     - Setup 192.67 ns slow, 192.52 ns cold. Hold 0.097 ns fast, 0.140 ns hot (make flow)
+   * - M5
+     - minor
+     - One 50 ns input and output delay served as both earliest and latest arrival, so every port hold check passed by about 50 ns.
+     - The constraints give an earliest arrival of zero on every input and output, and the flow repairs hold against it.
+     - flow bench (hold_slack_ns)
+     - 8 hold endpoints repaired with 16 buffers, worst hold 0.097 ns at fast (make flow)
+   * - M6
+     - minor
+     - The switch's on-resistance is worst at slow and hot, not slow and cold (93 to 188 Ohm at ss, 85 C in the reviewer's deck).
+     - The budget names ss at 85 C, and the datasheet gives both.
+     - ron bench with --at temp=85
+     - 92 to 182 Ohm at ss, 3.0 V, 85 C against 68 to 173 Ohm at 0 C (ron, schematic switch)
+   * - M7
+     - minor
+     - The model's gate charge is fitted with the drain at 6 V, so it already holds the gate-drain overlap that the model adds again as coverlap (about 1.1 pF of 12.9 pF).
+     - Not fixed. It lowers the gate lift on an edge by about 5%, which raises the model's peak and errs on the safe side.
+     - model bench
+     - peak_error_v 0.024 V at tt (model)
+   * - M8
+     - minor
+     - The channel fit starts at a gate of 1 V, where MA already carries 14.7 mA, so the model's knee at 1 mA is an extrapolation.
+     - Not fixed. The knee is not the agreement figure, and the datasheet gives the knee from the extracted clamp.
+     - trigger bench (extracted), model bench
+     - Knee 6.753 V model against 6.691 V extracted at tt
+   * - M9
+     - minor
+     - Copies of single devices on the clamp's own nodes would load the circuit they measure.
+     - Each copy is driven through voltage-controlled sources from the clamp's nodes, so it loads nothing. The plan says so.
+     - trigger and stress benches
+     - By construction, since the controlling inputs of the sources draw no current. Knee 6.692 V at tt with the copies (trigger, extracted clamp)
+   * - M10
+     - minor
+     - The pulse sweep's current is the source's amplitude over 1.5 kOhm, not the clamp current, and above 1 A the model reads slightly below the extracted cell, so it is not an upper bound there.
+     - The plan and the datasheet say both, and that the sweep is at tt. From 1 A up the extracted points carry the conclusion.
+     - make pulse_sweep
+     - -2 A: pad 9.63 V model, 9.64 V extracted (pulse sweep, tt)
