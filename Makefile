@@ -124,11 +124,11 @@ datasheet: netlists probes logic model layout extracted $(SHEET_PYTHON)
 	$(SHEET_SIM) leakage --corner tt $(SHEET_OPTIONS) --out $(SHEET_RUNS)/sheet_leakage
 	$(SHEET_SIM) ron --corner tt,ss_cold,ff_hot $(SHEET_OPTIONS) --out $(SHEET_RUNS)/sheet_ron
 	$(SHEET_SIM) sfdr --corner tt $(SHEET_OPTIONS) --out $(SHEET_RUNS)/sheet_sfdr
-	signoff sim doc/plots/datasheet.toml release_polarities --corner tt $(SHEET_OPTIONS) --out $(SHEET_RUNS)/sheet_release
+	$(SHEET_SIM) release --corner tt $(SHEET_OPTIONS) --out $(SHEET_RUNS)/sheet_release
 	tclsh scripts/sfdr.tcl -file $(SHEET_RUNS)/sheet_sfdr/spec/sfdr/tt/sfdr_record.txt -spectrum $(SHEET_RUNS)/sheet_sfdr/spectrum.txt
 	$(SHEET_PYTHON) doc/plots/datasheet.py --out doc/plots \
 	  --trigger $(SHEET_RUNS)/sheet_trigger/spec/trigger/tt \
 	  --leakage $(SHEET_RUNS)/sheet_leakage/spec/leakage/tt_temp_85 \
 	  --ron $(SHEET_RUNS)/sheet_ron/spec/ron \
 	  --spectrum $(SHEET_RUNS)/sheet_sfdr/spectrum.txt \
-	  --release $(SHEET_RUNS)/sheet_release/spec/release_polarities/tt
+	  --release $(SHEET_RUNS)/sheet_release/spec/release/tt

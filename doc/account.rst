@@ -71,4 +71,4 @@ Worst gate oxide of the thin input inverters            1.80 V       1.60 V     
 
 The worst oxide at tt and ss_cold is between the gate and the source of the blocking device TA1 when a -1 A pulse follows a +1 A pulse (case 15), and at ff_hot between the gate and the source of the well selector MWD1 of the switch from a pad resting at 3.6 V (case 14). Every drain-source voltage stays under the 12.6 V junction breakdown of the models. The clamp cell alone reaches 7.74 V (tt) to 8.16 V (ff_hot) from a pad at 0 V (signoff run signoff/bg_clamp.toml).
 
-On the clamp schematic, which has no wiring capacitance, the previous sign-off run gave 7.25 V at tt and 7.59 V at ss_cold on TA1 in case 15. The extracted clamp turns on harder during the first pulse (the pad falls from 9.0 V to 5.9 V within the pulse) and keeps MA on after it, so the pad rests near 0.7 V when the second pulse starts and NA1 follows it down. The schematic run is not a sign-off figure, and the row is judged on the extraction, but a layout change that moves the coupling of GA or NA1 must rerun case 15. After a single +1 A pulse from a pad held at 3.6 V through 1.5 kOhm, the extracted clamp releases as GA discharges through RGA. The pad is back within 0.1 V of its rest 1.79 us (tt), 1.74 us (ss_cold) and 1.85 us (ff_hot) after the pulse ends, and at 2.20 V, 2.39 V and 2.11 V 1 us after it (release bench, `signoff sim signoff/baobab_guard.toml release --corner CORNER`, which no locked row uses).
+On the clamp schematic, which has no wiring capacitance, the previous sign-off run gave 7.25 V at tt and 7.59 V at ss_cold on TA1 in case 15. The extracted clamp turns on harder during the first pulse (the pad falls from 9.0 V to 5.9 V within the pulse) and keeps MA on after it, so the pad rests near 0.7 V when the second pulse starts and NA1 follows it down. The schematic run is not a sign-off figure, and the row is judged on the extraction, but a layout change that moves the coupling of GA or NA1 must rerun case 15. After a single pulse from a pad held at 3.6 V through 1.5 kOhm, the extracted clamp releases as its gates discharge through RGA and RGB. The pad stays within 0.1 V of its rest from 1.79 us (tt), 1.74 us (ss_cold) and 1.85 us (ff_hot) after a +1 A pulse ends, and from 1.06 us, 1.01 us and 1.11 us after a -1 A pulse (release bench, `signoff sim signoff/baobab_guard.toml release --corner CORNER`, which no locked row uses).

@@ -105,6 +105,6 @@ The corners are tt (3.3 V, 27 C), ss_cold (3.0 V, 0 C, high resistance and capac
 | flow | [flow/run.tcl](flow/run.tcl) | bg_select through the stock OpenROAD flow on sky130hd, then the worst slack of the routed block at four corners (ss and ff, each at -40 C and 100 C) by [flow/slack.tcl](flow/slack.tcl) |
 | model | command [scripts/clamp_model.tcl](scripts/clamp_model.tcl) fit, decks in [model/](model) | Kit devices at the drawn sizes and slow current ramps of the extracted bg_clamp, the fit of bg_clamp_va, then the clamp_stress pulse on the extracted cell and on the model, peak_error_v |
 | pulse_sweep | command scripts/clamp_model.tcl sweep | The model from 0.1 A to 2 A in 0.1 A steps in each polarity, and the extracted cell at six of those currents, outside sign-off |
-| release_polarities | [benches/release_polarities.sp](benches/release_polarities.sp) | The extracted bg_clamp alone from a pad resting at 3.6 V, +1 A and -1 A, then 6 us of recovery, measured by [scripts/release.tcl](scripts/release.tcl) (configuration doc/plots/datasheet.toml, for the datasheet only) |
+| release | [benches/release.sp](benches/release.sp) | The extracted bg_clamp alone from a pad resting at 3.6 V, +1 A and -1 A, then 6 us of recovery, measured by [scripts/release.tcl](scripts/release.tcl); no row uses it |
 
 Every SPICE bench drives the pads through 10 kOhm, loads AOUT with a 5 pF kit MIM and drives the select pins from sky130_fd_sc_hd__buf_2 cells on VCCD. The switch and level shifter schematics carry junction areas and estimated wire loads. The clamp schematic carries junction areas only, because its wire loads left it once the cell was drawn (LVS admits no ideal element). The whole-channel rows run on the extracted clamp, which carries its wiring capacitance (2.3 pF from X to VSS and 1.0 pF from PAD to X among it). The well junctions are PDK diode stand-ins without the PDK's internal series resistance, and the p-well of the primary pair has an estimated tap resistance (see the design notes).
