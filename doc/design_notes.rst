@@ -252,3 +252,8 @@ wrdata names a vector as it is written
 --------------------------------------
 
 The datasheet's release bench first wrote its records with ``wrdata release_positive.txt v(pad) ...``, and the header then read v(pad), so the shared record reader, which looks v(pad) up under pad, refused them. wrdata names each vector exactly as the command gives it, and a bare node name or source#branch only when the command uses that form. The datasheet's release bench and the trigger and ron benches now write bare node names and source#branch, as the leakage and stress benches do.
+
+Peaks on a resistance extraction of the clamp
+---------------------------------------------
+
+The sign-off extraction of bg_clamp is capacitance only. Extracted with resistance (parasitics "rc", 27,514 resistors), the clamp cell alone under clamp_stress peaked at 9.89 V for +1 A and 10.17 V for -1 A at ff_hot, against 8.16 V without resistance, and the runs at tt and ss_cold did not finish within 30 minutes. That netlist holds 6710 resistors above 1 MOhm inside the nets VSS, X, GA and GB, probably pieces of the wells and diodes that Magic's resistance extraction handles poorly. Until those are checked the rise is not trusted, but it may take the whole channel from a pad at 3.6 V above 10.5 V, so it stays open in signoff/pending.

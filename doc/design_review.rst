@@ -250,9 +250,9 @@ The plan of Baobab-Guard was read by reviewers who had no part in it and saw onl
    * - M2
      - moderate
      - The extraction is capacitance only, so the resistance of the 1 A path and an uneven share between fingers are not seen. 0.43 Ohm in series would use the 0.86 V margin of the -2 A sweep point.
-     - Not fixed. The wires of the 1 A path are sized by the current-density rule of the layout document, and every figure of the stress assumes an even share, because the extraction is capacitance only (the default of the sign-off tool). A resistance extraction of PAD, X and VSS is the next step.
-     - none yet
-     - The stress bench reports 1/72 of the current per finger by construction.
+     - Open, and listed in signoff/pending. The wires of the 1 A path are sized by the current-density rule of the layout document, and every sign-off figure comes from the capacitance-only extraction (the default of the sign-off tool). A first resistance extraction of the clamp cell raised its peaks by about 1.7 V (next column), so from a pad at 3.6 V the whole channel may exceed 10.5 V. That extraction holds 6710 resistors above 1 MOhm inside VSS, X, GA and GB, which may be extraction artefacts of the wells and diodes, so the figure is not yet trusted. Checking those pieces, then widening or doubling the PAD and VSS feeds and the gate lines where the drop is real, is the fix.
+     - clamp_stress on an rc extraction, outside CI
+     - Clamp cell alone at ff_hot: 9.89 V (+1 A) and 10.17 V (-1 A) on the rc extraction against 8.16 V on the capacitance-only one. tt and ss_cold did not finish in 30 minutes. Run through a scratch configuration with parasitics "rc" (27,514 resistors), not part of the project.
    * - M3
      - minor
      - The plan gives no CPU time, and 78 separate stress runs at 24 s each would take 31 minutes.

@@ -44,6 +44,8 @@ The select logic rows come from `signoff sim signoff/baobab_guard.toml logic flo
 
 The model row comes from the model bench alone (`signoff sim signoff/baobab_guard.toml model --corner tt`), with the model and the extracted clamp cell under the clamp_stress pulse, and not from a sign-off run. The model's stepped pulse sweep from 0.1 A to 2 A (`make pulse_sweep`, [doc/pulse_sweep.csv](doc/pulse_sweep.csv)) takes the pad to at most 9.63 V and MUXIN to at most 2.64 V, both at -2 A, so no current of the sweep breaks 10.5 V or 6.5 V. Below 1 A the model's peak is up to 0.72 V above the extracted cell's, because its trigger is static (see the Clamp model section of [doc/architecture.rst](doc/architecture.rst)).
 
+Every row of the specification is met on the capacitance-only extraction that the sign-off uses. One project item stays open in signoff/pending: a first resistance extraction of the clamp cell raised its own peaks at ff_hot from 8.16 V to 9.89 V (+1 A) and 10.17 V (-1 A), so the whole channel from a pad at 3.6 V may exceed 10.5 V once wire resistance is counted. That netlist is not yet trusted (design review, row M2).
+
 The worst oxide is on the blocking device TA1 when a -1 A pulse follows a +1 A pulse (tt and ss_cold) and on the switch's well selector from a pad at 3.6 V (ff_hot). On the clamp schematic, without the wiring capacitance of the layout, TA1 reached 7.59 V at ss_cold in the earlier sign-off run ([doc/account.rst](doc/account.rst)). Under the stress MA carries at most 0.27 mA/um of channel current and 0.16 mA/um of impact-ionisation current, AOUT swings between -2.18 V and +5.74 V, and the idle pads move by at most 0.27 V (same run). The switch on-resistance is 68 Ohm to 173 Ohm over 0.5 V to 2.5 V at ss_cold (the ron bench, `signoff sim signoff/baobab_guard.toml ron --corner ss_cold`, on the schematics before the channel moved to the extracted clamp; the clamp is not in its path). `make crossings` ran every shortest bench at the crossings of the corners on the extracted clamp and met every row there ([doc/crossings.rst](doc/crossings.rst)). The trade between the knee at ss_cold and the leakage at ff_hot of every trigger arrangement tried is plotted by `make trade` into [doc/trade/trade.png](doc/trade/trade.png) from the recorded figures in doc/trade/trade.csv.
 
 The drawn clamp cell is 401.3 um by 210.6 um ([doc/layout.rst](doc/layout.rst)):
