@@ -10,7 +10,7 @@ LOGIC := build/logic/bg_select.vvp
 MODEL := build/model/bg_clamp_va.osdi
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists probes logic logic_bench flow model layout extracted png channel test unit signoff crossings trade pulse_sweep datasheet clean
+.PHONY: all netlists probes logic logic_bench flow model layout extracted png channel test unit signoff crossings trade pulse_sweep datasheet rc_check clean
 
 all: netlists probes logic model layout channel
 
@@ -96,6 +96,33 @@ crossings: netlists probes logic model layout extracted
 
 clean:
 	rm -rf build
+
+# clamp cell at 1 A DC on four netlists, outside CI: the capacitance-only
+# netlist of sign-off, Magic's resistance extraction, the same with every
+# resistor of the well net X at 1 mOhm, and the same with every resistor of the
+# PAD and VSS feeds at 1 mOhm instead. Each runs at tt, ss_cold and ff_hot,
+# four netlists side by side on two cores each, and doc/rc_check.txt keeps
+# what signoff sim printed, failures too.
+RC := build/rc
+RC_SIM := signoff sim signoff/baobab_guard.toml clamp_dc --corner tt,ss_cold,ff_hot --samples 0 -j 2
+RC_NETLISTS := build/layout/bg_clamp_sim.spice $(RC)/bg_clamp_rc.spice $(RC)/bg_clamp_rc_x.spice $(RC)/bg_clamp_rc_feeds.spice
+rc_check: netlists layout extracted
+	@mkdir -p $(RC)
+	sed -e '/^layout = /a parasitics = "rc"' -e '/^\[\[fault\]\]/,$$d' signoff/bg_clamp.toml > $(RC)/rc.toml
+	signoff extract $(RC)/rc.toml bg_clamp --to $(RC) --out build/signoff/rc_extract
+	sed -E '/sky130_fd_pr__diode_/{/rs_int=/!s/$$/ rs_int=0/}' $(RC)/bg_clamp.spice > $(RC)/bg_clamp_rc.spice
+	awk '/^R/ && $$2 ~ /^X(__|$$)/ && $$3 ~ /^X(__|$$)/ {$$4 = "1e-3"} {print}' $(RC)/bg_clamp_rc.spice > $(RC)/bg_clamp_rc_x.spice
+	awk '/^R/ && $$2 ~ /^(PAD|VSS)(__|$$)/ && $$3 ~ /^(PAD|VSS)(__|$$)/ {$$4 = "1e-3"} {print}' $(RC)/bg_clamp_rc.spice > $(RC)/bg_clamp_rc_feeds.spice
+	@for netlist in $(RC_NETLISTS); do \
+	  name=$$(basename $$netlist .spice); \
+	  ( $(RC_SIM) -D clamp_netlist=$$netlist --out build/signoff/rc_check_$$name > $(RC)/$$name.log 2>&1; \
+	    echo "exit $$?" >> $(RC)/$$name.log ) & \
+	done; wait
+	@echo "# written by make rc_check (Makefile), from the output of signoff sim" > doc/rc_check.txt
+	@for netlist in $(RC_NETLISTS); do \
+	  echo "## $$netlist" >> doc/rc_check.txt; cat $(RC)/$$(basename $$netlist .spice).log >> doc/rc_check.txt; \
+	done
+	@cat doc/rc_check.txt
 
 # knee against leakage for every trigger arrangement tried, from recorded figures
 PYTHON ?= python3

@@ -19,6 +19,8 @@ Where the stress current returns
 
 Under a positive pulse MA conducts from PAD to X, and X rises until the body diode of MB (n+ on VSS in p-well X) and the channel of MB carry the current to VSS. The p-well of X also forms a junction with its deep n-well, which is tied to VSS through its ring. That junction is forward biased too, but the deep n-well between the middle of the well and its ring adds tens of ohms, so it carries at most about 9 mA of the 1 A while X peaks at 1.25 V (stress bench copy, tt, schematic). The rest returns through MB. Under a negative pulse X follows the pad down through the body diode of MA, the p-well junction is reverse biased, and MB conducts from VSS to X. The junctions are modelled in bg_wells (spice/bg_wells.spice), outside the drawn cell, because the extraction of the cell does not carry well junctions as devices. The 9 mA figure comes from an n+ to p-well stand-in behind the tap resistance. That stand-in stalled the channel bench, so bg_wells now holds a p+ to n-well stand-in sized for capacitance, which conducts less and moves the share of MB further towards all of the 1 A.
 
+The capacitance-only extraction joins every MOS body to X with no resistance. Magic's resistance extraction reaches each body through the p-well, and there the positive return through the body diode of MB raises the pad at 1 A DC by about 1.3 V to 1.6 V, against 0.2 V to 0.35 V from the PAD and VSS wiring (make rc_check at tt, ss_cold and ff_hot, doc/rc_check.txt, extracted cell). The kit models carry no lateral npn, which in silicon would share that current once the well rises. This is open (design review, row M2; design notes, Peaks on a resistance extraction of the clamp).
+
 What the models can and cannot show
 ------------------------------------
 

@@ -176,6 +176,9 @@ model     kit devices at the drawn sizes, slow      peak_error_v, the fitted par
 pulse\_   the model from 0.1 A to 2 A in 0.1 A      doc/pulse_sweep.csv and doc/pulse_sweep.png,
 sweep     steps, each polarity, and the extracted   outside sign-off (make pulse_sweep)
           cell at six of those currents
+clamp\_dc the clamp cell alone at +1 A and -1 A DC,  pad_pos_v, pad_neg_v, x_pos_v, x_neg_v on four
+          MUXIN loaded by a deselected bg_switch    netlists, outside sign-off (make rc_check,
+                                                    doc/rc_check.txt)
 ========= ========================================= ===============================================
 
 Drawn cell and later parts

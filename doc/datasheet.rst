@@ -410,4 +410,4 @@ What was not simulated
 
 The device models carry channel conduction, the body diodes, impact ionisation and a junction breakdown near 12.6 V. They carry no snapback, no second breakdown and no self-heating, so the clamp is designed to hold the pad far below breakdown by channel conduction alone, and survival is argued from peak voltages and current per finger width (Trigger and survival account, section Survival argument). No part has been measured on silicon.
 
-The well junctions of the clamp (the p-wells X and Y and the stack p-wells to their deep n-wells, and the trigger well to the substrate) are not extracted from the layout. They are modelled by PDK diode stand-ins sized for capacitance, which conduct less forward current than the real junctions (Trigger and survival account, section Where the stress current returns). The extraction of the clamp holds capacitance only, with no wire resistance. The switch and the level shifter are simulated from their schematics with estimated wire loads.
+The well junctions of the clamp (the p-wells X and Y and the stack p-wells to their deep n-wells, and the trigger well to the substrate) are not extracted from the layout. They are modelled by PDK diode stand-ins sized for capacitance, which conduct less forward current than the real junctions (Trigger and survival account, section Where the stress current returns). The extraction of the clamp holds capacitance only, with no wire resistance. A resistance extraction raises the pulse peaks of the clamp cell alone at ff_hot from 8.16 V to 9.89 V (+1 A) and 10.17 V (-1 A). At 1 A DC most of that rise comes from the p-well that the positive return crosses to reach the body diode of MB (make rc_check). The stress figures of this datasheet rest on the capacitance-only extraction, and this stays open (design review, row M2). The switch and the level shifter are simulated from their schematics with estimated wire loads.

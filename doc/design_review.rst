@@ -250,9 +250,9 @@ The plan of Baobab-Guard was read by reviewers who had no part in it and saw onl
    * - M2
      - moderate
      - The extraction is capacitance only, so the resistance of the 1 A path and an uneven share between fingers are not seen. 0.43 Ohm in series would use the 0.86 V margin of the -2 A sweep point.
-     - Open, and listed in signoff/pending. The wires of the 1 A path are sized by the current-density rule of the layout document, and every sign-off figure comes from the capacitance-only extraction (the default of the sign-off tool). A first resistance extraction of the clamp cell raised its peaks by about 1.7 V (next column), so from a pad at 3.6 V the whole channel may exceed 10.5 V. That extraction holds 6710 resistors above 1 MOhm inside VSS, X, GA and GB, which may be extraction artefacts of the wells and diodes, so the figure is not yet trusted. Checking those pieces, then widening or doubling the PAD and VSS feeds and the gate lines where the drop is real, is the fix.
-     - clamp_stress on an rc extraction, outside CI
-     - Clamp cell alone at ff_hot: 9.89 V (+1 A) and 10.17 V (-1 A) on the rc extraction against 8.16 V on the capacitance-only one. tt and ss_cold did not finish in 30 minutes. Run through a scratch configuration with parasitics "rc" (27,514 resistors), not part of the project.
+     - Open, and listed in signoff/pending. The wires of the 1 A path are sized by the current-density rule of the layout document, and every sign-off figure comes from the capacitance-only extraction (the default of the sign-off tool). A first resistance extraction of the clamp cell raised its pulse peaks by about 1.7 V at ff_hot (next column). At 1 A DC most of the rise comes from the net X, where Magic reaches each MOS body through the p-well, and the PAD and VSS wiring adds 0.2 V to 0.35 V, so the cause is the positive return through the body diode of MB across the p-well, not the metal (design notes, Peaks on a resistance extraction of the clamp). The resistors above 1 MOhm are pieces of the p-well and the substrate. The fix, not yet made, is to carry that return in the channel of MB with its gate driven, or to butt p+ taps into the X source strips.
+     - clamp_dc on four netlists (make rc_check, outside CI); clamp_stress on an rc extraction through a scratch configuration, outside CI
+     - Clamp cell alone under the pulse at ff_hot: 9.89 V (+1 A) and 10.17 V (-1 A) on the rc extraction against 8.16 V on the capacitance-only one; tt and ss_cold did not finish in 30 minutes. At +1 A DC (doc/rc_check.txt): 7.18, 7.56, 6.53 V (tt, ss_cold, ff_hot) capacitance only; 8.63, 9.01, 8.22 V with resistance; 7.30, 7.63, 6.60 V with X at 1 mOhm; 8.40 V (tt) and 7.88 V (ff_hot) with PAD and VSS at 1 mOhm.
    * - M3
      - minor
      - The plan gives no CPU time, and 78 separate stress runs at 24 s each would take 31 minutes.

@@ -44,7 +44,7 @@ The select logic rows come from `signoff sim signoff/baobab_guard.toml logic flo
 
 The model row comes from the model bench alone (`signoff sim signoff/baobab_guard.toml model --corner tt`), with the model and the extracted clamp cell under the clamp_stress pulse, and not from a sign-off run. The model's stepped pulse sweep from 0.1 A to 2 A (`make pulse_sweep`, [doc/pulse_sweep.csv](doc/pulse_sweep.csv)) takes the pad to at most 9.63 V and MUXIN to at most 2.64 V, both at -2 A, so no current of the sweep breaks 10.5 V or 6.5 V. Below 1 A the model's peak is up to 0.72 V above the extracted cell's, because its trigger is static (see the Clamp model section of [doc/architecture.rst](doc/architecture.rst)).
 
-Every row of the specification is met on the capacitance-only extraction that the sign-off uses. One project item stays open in signoff/pending: a first resistance extraction of the clamp cell raised its own peaks at ff_hot from 8.16 V to 9.89 V (+1 A) and 10.17 V (-1 A), so the whole channel from a pad at 3.6 V may exceed 10.5 V once wire resistance is counted. That netlist is not yet trusted (design review, row M2).
+Every row of the specification is met on the capacitance-only extraction that the sign-off uses. One project item stays open in signoff/pending: a resistance extraction of the clamp cell raised its own pulse peaks at ff_hot from 8.16 V to 9.89 V (+1 A) and 10.17 V (-1 A), so the whole channel from a pad at 3.6 V may exceed 10.5 V once resistance is counted. At 1 A DC, `make rc_check` ([doc/rc_check.txt](doc/rc_check.txt)) traces most of that rise to the p-well that the positive return crosses to reach the body diode of MB, and 0.2 V to 0.35 V of it to the PAD and VSS wiring; the fix is a design change not yet made (design review, row M2, and the design notes).
 
 The worst oxide is on the blocking device TA1 when a -1 A pulse follows a +1 A pulse (tt and ss_cold) and on the switch's well selector from a pad at 3.6 V (ff_hot). On the clamp schematic, without the wiring capacitance of the layout, TA1 reached 7.59 V at ss_cold in the earlier sign-off run ([doc/account.rst](doc/account.rst)). Under the stress MA carries at most 0.27 mA/um of channel current and 0.16 mA/um of impact-ionisation current, AOUT swings between -2.18 V and +5.74 V, and the idle pads move by at most 0.27 V (same run). The switch on-resistance is 68 Ohm to 173 Ohm over 0.5 V to 2.5 V at ss_cold (the ron bench, `signoff sim signoff/baobab_guard.toml ron --corner ss_cold`, on the schematics before the channel moved to the extracted clamp; the clamp is not in its path). `make crossings` ran every shortest bench at the crossings of the corners on the extracted clamp and met every row there ([doc/crossings.rst](doc/crossings.rst)). The trade between the knee at ss_cold and the leakage at ff_hot of every trigger arrangement tried is plotted by `make trade` into [doc/trade/trade.png](doc/trade/trade.png) from the recorded figures in doc/trade/trade.csv.
 
@@ -88,6 +88,8 @@ signoff sim signoff/baobab_guard.toml stress --corner tt
 
 `make trade` redraws the plot of the trigger arrangements and needs matplotlib from PyPI (set PYTHON to an interpreter that has it). `make pulse_sweep` runs the clamp model's stepped pulse sweep at typical, outside CI, in a few minutes, and writes doc/pulse_sweep.csv and doc/pulse_sweep.png. matplotlib is not installed on this machine, so that plot is drawn by scripts/pulse_plot.tcl with ImageMagick's convert.
 
+`make rc_check` extracts the clamp cell with resistance and runs clamp_dc on the capacitance-only netlist, on that extraction, and on two copies of it with the resistors of X, or of PAD and VSS, at 1 mOhm, each at three corners (about 45 minutes on eight cores), and writes what signoff sim printed, failures and time-outs too, to doc/rc_check.txt.
+
 `make datasheet` runs the benches behind the datasheet plots one at a time (about 15 minutes), creates a virtual environment in build/venv with matplotlib and numpy from PyPI, and redraws the plots in doc/plots.
 
 The corners are tt (3.3 V, 27 C), ss_cold (3.0 V, 0 C, high resistance and capacitance) and ff_hot (3.6 V, 85 C, low resistance and capacitance), with VCCD at 1.8 V, 1.6 V and 1.95 V. The leakage row runs at 85 C at every corner.
@@ -107,6 +109,7 @@ The corners are tt (3.3 V, 27 C), ss_cold (3.0 V, 0 C, high resistance and capac
 | flow | [flow/run.tcl](flow/run.tcl) | bg_select through the stock OpenROAD flow on sky130hd, then the worst slack of the routed block at four corners (ss and ff, each at -40 C and 100 C) by [flow/slack.tcl](flow/slack.tcl) |
 | model | command [scripts/clamp_model.tcl](scripts/clamp_model.tcl) fit, decks in [model/](model) | Kit devices at the drawn sizes and slow current ramps of the extracted bg_clamp, the fit of bg_clamp_va, then the clamp_stress pulse on the extracted cell and on the model, peak_error_v |
 | pulse_sweep | command scripts/clamp_model.tcl sweep | The model from 0.1 A to 2 A in 0.1 A steps in each polarity, and the extracted cell at six of those currents, outside sign-off |
+| clamp_dc | [benches/clamp_dc.sp](benches/clamp_dc.sp) | The clamp cell alone, its MUXIN loaded by a deselected bg_switch, at +1 A and -1 A DC, on the netlist that the variable clamp_netlist names; make rc_check runs it on four extractions, outside sign-off |
 | release | [benches/release.sp](benches/release.sp) | The extracted bg_clamp alone from a pad resting at 3.6 V, +1 A and -1 A, then 6 us of recovery, measured by [scripts/release.tcl](scripts/release.tcl); no row uses it |
 
 Every SPICE bench drives the pads through 10 kOhm, loads AOUT with a 5 pF kit MIM and drives the select pins from sky130_fd_sc_hd__buf_2 cells on VCCD. The switch and level shifter schematics carry junction areas and estimated wire loads. The clamp schematic carries junction areas only, because its wire loads left it once the cell was drawn (LVS admits no ideal element). The whole-channel rows run on the extracted clamp, which carries its wiring capacitance (2.3 pF from X to VSS and 1.0 pF from PAD to X among it). The well junctions are PDK diode stand-ins without the PDK's internal series resistance, and the p-well of the primary pair has an estimated tap resistance (see the design notes).
