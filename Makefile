@@ -99,7 +99,8 @@ clean:
 
 # clamp cell at 1 A DC on four netlists, outside CI: the capacitance-only
 # netlist of sign-off, Magic's resistance extraction, the same with every
-# resistor of the well net X at 1 mOhm, and the same with every resistor of the
+# resistor of the net X (the pair's p-well with its taps, sources and wiring)
+# at 1 mOhm, and the same with every resistor of the
 # PAD and VSS feeds at 1 mOhm instead. Each runs at tt, ss_cold and ff_hot,
 # four netlists side by side on two cores each, and doc/rc_check.txt keeps
 # what signoff sim printed, failures too.

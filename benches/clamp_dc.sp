@@ -2,7 +2,9 @@ Baobab-Guard clamp cell at 1 A DC, both polarities
 * Static pad voltage of the clamp cell at +1 A and -1 A, used to compare
 * extractions of the drawn cell (make rc_check). It has no row: a DC point
 * leaves out the gate lift of the MIMs, so it reads the resistance of the
-* 1 A path and not the peak under a pulse.
+* 1 A path and not the peak under a pulse. In the negative polarity the
+* sweep can land on either of two states of MB's trigger, so only the
+* positive polarity compares netlists (design notes).
 .include "../build/xschem/bg_switch.spice"
 .include "../spice/bg_wells.spice"
 
