@@ -260,6 +260,6 @@ The sign-off extraction of bg_clamp is capacitance only. Extracted with resistan
 
 Cause. `make rc_check` puts the clamp cell at 1 A DC (bench clamp_dc) on four netlists at tt, ss_cold and ff_hot and keeps what signoff sim printed in doc/rc_check.txt. In the positive polarity the pad stands at 7.18 V, 7.56 V and 6.53 V on the capacitance-only netlist and at 8.63 V, 9.01 V and 8.22 V on the resistance extraction. With every resistor of the net X at 1 mOhm it falls back to 7.30 V, 7.63 V and 6.60 V, and with every resistor of PAD and VSS at 1 mOhm instead it stands at 8.40 V, and 7.88 V at ff_hot (ss_cold timed out). So the resistance of X carries about 1.3 V to 1.6 V of the rise at 1 A and the PAD and VSS wiring about 0.2 V to 0.35 V. Under a positive pulse the current returns from X to VSS mostly through the body diode of MB, and in Magic's extraction each MOS body terminal sits at the middle of its channel, which only the p-well of net X reaches. Magic's technology file gives the p-well 4.4 kOhm per square, so each finger's body hangs on X through roughly 100 Ohm of p-well (one MB body node of the extraction connects to X through 545 Ohm, 1.3 kOhm, 1.5 kOhm and more in parallel). The resistors above 1 MOhm are pieces of the same p-well and of the substrate under VSS, in parallel with low paths. The p-well path is physical: the capacitance-only netlist ties every body to X with no resistance, which the silicon does not. In silicon a lateral npn (the VSS n+ of MB, the p-well, the X n+) would take part of that current once the well rises, which the kit models do not carry, so the extraction does not bound the silicon from either side.
 
-The negative polarity gives no such comparison at DC. There the forced current meets the trigger of MB in one of two states, and the DC sweep lands on either: the capacitance-only netlist stands at -7.40 V at tt but at -5.13 V at ss_cold, with the resistance extraction between -6.45 V and -6.88 V. Only the pulse figure at ff_hot above speaks for that polarity.
+The negative polarity gives no such comparison at DC. There the forced current meets the trigger of MB in one of two states, and the DC sweep lands on either: the capacitance-only netlist stands at -7.40 V at tt but at -5.13 V at ss_cold, where a first version of the bench without the switch load had given -7.80 V on the same netlist, with the resistance extraction between -6.45 V and -6.88 V. Only the pulse figure at ff_hot above speaks for that polarity.
 
 Fix, not yet made. The return of the positive polarity must stop depending on the body diode across the p-well: either the channel of MB conducts it, with the gate of MB driven in the positive polarity as MA's is (X then stays near VSS), or p+ taps butted into the X source strips beside every channel shorten the well path to about a micrometre. Either changes the trigger or the drawn fingers and their leakage, so it is left open in signoff/pending with these figures.
