@@ -49,9 +49,10 @@ extracted: build/layout/bg_clamp_sim.spice
 # Every kit diode gets rs_int=0, as in the schematic. The kit's default of
 # 600e-12 Ohm over the area resolves the diode current only in microamperes,
 # and a forward-biased DWA then stalls the stress bench at the first edge.
+DIODE_RS0 := sed -E '/sky130_fd_pr__diode_/{/rs_int=/!s/$$/ rs_int=0/}'
 build/layout/bg_clamp_sim.spice: build/layout/bg_clamp.gds build/xschem/bg_clamp.spice
 	signoff extract signoff/bg_clamp.toml bg_clamp
-	sed -E '/sky130_fd_pr__diode_/{/rs_int=/!s/$$/ rs_int=0/}' build/extracted/bg_clamp.spice > $@
+	$(DIODE_RS0) build/extracted/bg_clamp.spice > $@
 	@count=$$(grep -c 'sky130_fd_pr__diode_.*rs_int=0' $@); echo "extracted: $$count diodes with rs_int=0 in $@"; [ $$count -gt 0 ]
 
 png: doc/bg_clamp_layout.png
@@ -107,11 +108,11 @@ clean:
 RC := build/rc
 RC_SIM := signoff sim signoff/baobab_guard.toml clamp_dc --corner tt,ss_cold,ff_hot --samples 0 -j 2
 RC_NETLISTS := build/layout/bg_clamp_sim.spice $(RC)/bg_clamp_rc.spice $(RC)/bg_clamp_rc_x.spice $(RC)/bg_clamp_rc_feeds.spice
-rc_check: netlists layout extracted
+rc_check: netlists model layout extracted
 	@mkdir -p $(RC)
 	sed -e '/^layout = /a parasitics = "rc"' -e '/^\[\[fault\]\]/,$$d' signoff/bg_clamp.toml > $(RC)/rc.toml
 	signoff extract $(RC)/rc.toml bg_clamp --to $(RC) --out build/signoff/rc_extract
-	sed -E '/sky130_fd_pr__diode_/{/rs_int=/!s/$$/ rs_int=0/}' $(RC)/bg_clamp.spice > $(RC)/bg_clamp_rc.spice
+	$(DIODE_RS0) $(RC)/bg_clamp.spice > $(RC)/bg_clamp_rc.spice
 	awk '/^R/ && $$2 ~ /^X(__|$$)/ && $$3 ~ /^X(__|$$)/ {$$4 = "1e-3"} {print}' $(RC)/bg_clamp_rc.spice > $(RC)/bg_clamp_rc_x.spice
 	awk '/^R/ && $$2 ~ /^(PAD|VSS)(__|$$)/ && $$3 ~ /^(PAD|VSS)(__|$$)/ {$$4 = "1e-3"} {print}' $(RC)/bg_clamp_rc.spice > $(RC)/bg_clamp_rc_feeds.spice
 	@for netlist in $(RC_NETLISTS); do \
