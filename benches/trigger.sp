@@ -99,7 +99,8 @@ set primaryneg = "$&pnegma"
 
 * Measure the gate drive of MA and MPA on the 1 V/us edge
 * Both must stay far below threshold, so that an in-range edge never opens
-* the clamp.
+* the primary pair. The secondary, which a fast in-range edge opens through
+* CcC, is not measured here.
 let gatedrive = v(xdut.ga) - v(x)
 let lag = v(pad) - v(xdut.pa)
 meas tran edgegate max gatedrive from=2049u to=2062u

@@ -54,7 +54,7 @@ The project sets the 100 ns limit (row oxide_peak) at 7.5 V. That is 6.5 MV/cm, 
 Figures
 -------
 
-The stress bench runs 16 cases: both polarities from a pad at 0 V with the chip powered and channel 0 selected or deselected, from 0 V unpowered, from a settled pad at 2.5 V and 3.6 V with channel 0 selected or deselected, and from 3.6 V a pulse of each polarity followed 170 ns later by one of the other. The table gives the worst values over all cases from `signoff run signoff/baobab_guard.toml` (run folder build/signoff/full1, commit "Drop the open item of the whole channel on the extracted clamp") on the extracted clamp, with the switch, the level shifter and the select buffers from their schematics.
+In the run below the stress bench ran 16 cases: both polarities from a pad at 0 V with the chip powered and channel 0 selected or deselected, from 0 V unpowered, from a settled pad at 2.5 V and 3.6 V with channel 0 selected or deselected, and from 3.6 V a pulse of each polarity followed 170 ns later by one of the other. The table gives the worst values over all cases from `signoff run signoff/baobab_guard.toml` (run folder build/signoff/full1, commit "Drop the open item of the whole channel on the extracted clamp") on the extracted clamp, with the switch, the level shifter and the select buffers from their schematics. That run simulated the earlier clamp, with its 8 pF CcA and no edge detector, and the figures of this section up to the release after a pulse are that clamp's and were not rerun. The rows of the present clamp are in the README.
 
 ======================================================= ============ ============ ============
 Figure                                                  tt           ss_cold      ff_hot
@@ -75,4 +75,4 @@ Worst gate oxide of the thin input inverters            1.80 V       1.60 V     
 
 The worst oxide at tt and ss_cold is between the gate and the source of the blocking device TA1 when a -1 A pulse follows a +1 A pulse (case 15), and at ff_hot between the gate and the source of the well selector MWD1 of the switch from a pad resting at 3.6 V (case 14). Every drain-source voltage stays under the 12.6 V junction breakdown of the models. The clamp cell alone reaches 7.74 V (tt) to 8.16 V (ff_hot) from a pad at 0 V (signoff run signoff/bg_clamp.toml).
 
-On the clamp schematic, which has no wiring capacitance, the previous sign-off run gave 7.25 V at tt and 7.59 V at ss_cold on TA1 in case 15. The extracted clamp turns on harder during the first pulse (the pad falls from 9.0 V to 5.9 V within the pulse) and keeps MA on after it, so the pad rests near 0.7 V when the second pulse starts and NA1 follows it down. The schematic run is not a sign-off figure, and the row is judged on the extraction, but a layout change that moves the coupling of GA or NA1 must rerun case 15. After a single pulse from a pad held at 3.6 V through 1.5 kOhm, the extracted clamp releases as its gates discharge through RGA and RGB. The pad stays within 0.1 V of its rest from 1.79 us (tt), 1.74 us (ss_cold) and 1.85 us (ff_hot) after a +1 A pulse ends, and from 1.06 us, 1.01 us and 1.11 us after a -1 A pulse (release bench, `signoff sim signoff/baobab_guard.toml release --corner CORNER`, which no locked row uses).
+On the clamp schematic, which has no wiring capacitance, the previous sign-off run gave 7.25 V at tt and 7.59 V at ss_cold on TA1 in case 15. The extracted clamp turns on harder during the first pulse (the pad falls from 9.0 V to 5.9 V within the pulse) and keeps MA on after it, so the pad rests near 0.7 V when the second pulse starts and NA1 follows it down. The schematic run is not a sign-off figure, and the row is judged on the extraction, but a layout change that moves the coupling of GA or NA1 must rerun case 15. After a single pulse from a pad held at 3.6 V through 1.5 kOhm, the gates of the present clamp's primary pair discharge through RGA and RGB, but the release is set by the secondary: the pad's recovery edge lifts GC through CcC, and MC holds MUXIN, and through RS the pad, below the rest for a few RGC x CcC (500 kOhm x 3.6 pF, 1.8 us) after the primary gates have discharged. The pad stays within 0.1 V of its rest from 4.05 us after a +1 A pulse ends and from 4.96 us after a -1 A pulse (release bench, `signoff sim signoff/baobab_guard.toml release --corner tt` on the commit "Put the comment of rc_stress back above its own target", extracted clamp, which no locked row uses). ss_cold and ff_hot were not rerun on the present clamp. The earlier clamp released in 1.79 us and 1.06 us at tt in the same bench.

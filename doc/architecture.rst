@@ -28,7 +28,7 @@ bg_clamp     PAD MUXIN VSS X Y WS SA SB   Primary pair with two-stage triggers, 
                                           gate resistors and bleed, RS, secondary pair
 bg_switch    MUXIN AOUT EN ENB VDD VSS    Transmission gate with an isolated NMOS, well and gate-rail
                                           selection, gate drivers
-bg_lshift    IN OUT OUTB VCCD VDD VSS     VCCD to VDD level shifter, off while VCCD is absent
+bg_lshift    IN OUT OUTB VCCD VDD VSS     VCCD to VDD level shifter, off while VCCD is absent once VDD is up
 bg_wells     X Y WS SA SB VSS             Well junctions of bg_clamp, kept out of the drawn cell
 bg_channel   PAD AOUT SEL VCCD VDD VSS    One electrode: bg_clamp, bg_wells, bg_lshift, bg_switch
 baobab_guard PAD0..PAD3 AOUT SEL0..SEL3   Four bg_channel instances on one AOUT
@@ -48,9 +48,9 @@ Every PMOS of the triggers and the p-wells SA and SB sit in one deep n-well, WS.
 
 The pulse trigger is an edge detector on WS that drives all four gates. WS is already the higher of PAD and VSS, so one PMOS from WS to each gate lifts that gate towards whichever rail is high, in either polarity. The detector node E sits on a 4 pF MIM CE to X and returns to WS through RE (100 kOhm), and three diode-connected 10/1 PMOS (KE1 to KE3) hold WS - E to about 4 V. In normal operation E rests at WS and every driver is off. On a stress edge WS jumps with the pad (positive stress) or X falls with the pad (negative stress), CE holds E to X, and the drivers MDA and MDB (600/0.5 each, 30 fingers of 20 um) lift GA and GB within the 1 ns edge, while MDC and MDD (40/0.5) lift GC and GD. RE x CE of about 0.4 us holds the drive through the 100 ns pulse. Each gate has a guard of four diode-connected NMOS in series down to its own well (ZA to ZD, 20/0.5 for the primary and 40/0.5 for the secondary), which limits the gate-source voltage once the pad runs high. DWA and DWB are 1200 um2 each, because they now feed the drivers' current into WS for about a nanosecond.
 
-A small MIM CcA of 2.5 pF (35 x 35 um) from PAD to GA, and its mirror CcB from VSS to GB, stay beside the drivers. On the rising edge GA follows the pad through CcA before MDA has lifted it, which keeps the gate-drain voltage of MA low, and the mirror keeps the two sides of the cell alike. The secondary keeps its 3.6 pF pair, CcC from MUXIN to GC and CcD from VSS to GD, beside MDC and MDD. Without them a negative pulse from a pad resting at 3.6 V took MUXIN of the selected channel to -5.7 V and the gate-source of the switch's well selector MWD1 to 9.0 V (stress bench, tt, schematic), because the drivers then start from a WS that has to discharge first. CcD holds GD near VSS while Y falls, as CcB does for GB. CcC sees only the small gate of MC in series, so it adds little to the pad. Taking CcA from 8 pF to 2.5 pF is the main saving on the pad. A 10 kHz tone of 1 V amplitude moves GA by about 7 mV (trigger bench, tt).
+A small MIM CcA of 2.5 pF (35 x 35 um) from PAD to GA, and its mirror CcB from VSS to GB, stay beside the drivers. On the rising edge GA follows the pad through CcA before MDA has lifted it, which keeps the gate-drain voltage of MA low, and the mirror keeps the two sides of the cell alike. The secondary keeps its 3.6 pF pair, CcC from MUXIN to GC and CcD from VSS to GD, beside MDC and MDD. Without them a negative pulse from a pad resting at 3.6 V took MUXIN of the selected channel to -5.7 V and the gate-source of the switch's well selector MWD1 to 9.0 V (stress bench, tt, schematic), because the drivers then start from a WS that has to discharge first. CcD holds GD near VSS while Y falls, as CcB does for GB. CcC sees only the small gate of MC in series, so it adds little capacitance to the pad. It does open the secondary on a fast in-range edge, such as a step of the electrode voltage or a ramp of about 1 V/us: CcC lifts GC above Y, and MC then conducts from MUXIN into Y and out through the body diode of MD, drawing current from the pad through RS until GC has discharged through RGC, for a few RGC x CcC (500 kOhm x 3.6 pF, 1.8 us). The same coupling sets the release after a pulse, because the pad's recovery edge opens the secondary after the primary gates have discharged. Taking CcA from 8 pF to 2.5 pF is the main saving on the pad. A 10 kHz tone of 1 V amplitude moves GA by about 7 mV (trigger bench, tt).
 
-Under a positive stress MA conducts from PAD to X, and MB, with its gate driven from WS, returns the current from X to VSS through its channel. Under a negative stress the drivers lift both gates above X in the same way, and MA and MB conduct in the other direction. The return therefore crosses no p-well in either polarity. In the earlier arrangement the positive return crossed the p-well from the tap columns to the drains of MB through MB's body diode, and Magic's resistance extraction showed that path adding 1.3 V to 1.6 V at 1 A DC (design notes, Peaks on a resistance extraction of the clamp). Three other fixes were weighed. More tap columns quarter the drop for each halving of their pitch, and the layout now has twice as many, but the drop under the gate of MB remains. Butted p+ in the X source stripes still leaves about 1.2 Ohm of p-well under the 3600 um of MB, about 1 V at 1 A, and grows the row by a third. A MIM from PAD to GB would need about 8 pF more on the pad. The edge detector instead removes pad capacitance, and on the schematic it lowered the clamp's own peaks at 1 A from 7.55 V and 7.80 V to 5.90 V from a pad at 0 V, and from 9.21 V to 7.90 V from a pad at 3.6 V (clamp_stress pulse, tt). On Magic's resistance extraction, however, the gate of MB rises about 2 ns late through its gate network, and the cell alone still peaks at 10.0 V to 10.6 V (make rc_clamp), which is open. Its costs are a larger gate drive for an in-range edge faster than about 1 V/us (the trigger bench prints the gate drive of a 1 V/us and a 10 V/us edge) and the gate-source voltage of the primary at 2 A, where the guards hold GA - X and GB - X near 5.8 V at tt and 6.3 V at ff_hot.
+Under a positive stress MA conducts from PAD to X, and MB, with its gate driven from WS, returns the current from X to VSS through its channel. Under a negative stress the drivers lift both gates above X in the same way, and MA and MB conduct in the other direction. The return therefore crosses no p-well in either polarity. In the earlier arrangement the positive return crossed the p-well from the tap columns to the drains of MB through MB's body diode, and Magic's resistance extraction showed that path adding 1.3 V to 1.6 V at 1 A DC (design notes, Peaks on a resistance extraction of the clamp). Three other fixes were weighed. More tap columns quarter the drop for each halving of their pitch, and the layout now has twice as many, but the drop under the gate of MB remains. Butted p+ in the X source stripes still leaves about 1.2 Ohm of p-well under the 3600 um of MB, about 1 V at 1 A, and grows the row by a third. A MIM from PAD to GB would need about 8 pF more on the pad. The edge detector instead removes pad capacitance, and on the schematic it lowered the clamp's own peaks at 1 A from 7.55 V and 7.80 V to 5.90 V from a pad at 0 V, and from 9.21 V to 7.90 V from a pad at 3.6 V (clamp_stress pulse, tt). On Magic's resistance extraction, however, the gate of MB rises about 2 ns late through its gate network, and the cell alone still peaks at 10.0 V to 10.6 V (make rc_clamp), which is open. Its costs are a larger gate drive for an in-range edge faster than about 1 V/us, on the primary and, through CcC, on the secondary, which such an edge opens (the trigger bench prints the gate drive of MA on a 1 V/us and a 10 V/us edge, and nothing of the secondary) and the gate-source voltage of the primary at 2 A, where the guards hold GA - X and GB - X near 5.8 V at tt and 6.3 V at ff_hot.
 
 The p-well and deep n-well junctions (X, Y, SA and SB to their deep n-wells, WS to the substrate) are not part of bg_clamp, because the drawn cell's extraction does not carry them. bg_wells in the channel level holds them. The junctions of X and Y conduct forward under a positive stress, so each sits behind the spreading resistance of its deep n-well to the ring that straps it to VSS on all four sides, 45 Ohm for X and 40 Ohm for Y, worked out in spice/bg_wells.spice. That holds each to a few milliamperes.
 
@@ -65,7 +65,7 @@ When AOUT is within a threshold of VDD, every branch is subthreshold and the wel
 
 The NMOS sits in its own p-well PWELL inside a deep n-well tied to VWELL. PWELL is tied to MUXIN while the channel is on, which removes the body effect from the on-resistance, and to the lower of VSS and MUXIN while it is off. The NMOS gate driver has PWELL as its low rail, so an unpowered or deselected switch stays off whatever the pad does.
 
-bg_lshift shifts each select bit from VCCD to VDD with a cross-coupled latch of 5 V devices, driven from two inverters on VCCD. A detector pulls the latch to the off state while VCCD is absent, with VDD up or not. OUT and OUTB are both taken from one latch node, so that deselect is the fastest edge. bg_select registers the channel address, decodes it one-hot and inserts one clock cycle with every channel off whenever the channel changes. A mask forces every select low while more than one register bit is set, which can only happen before the first reset.
+bg_lshift shifts each select bit from VCCD to VDD with a cross-coupled latch of 5 V devices, driven from two inverters on VCCD. Once VDD is up, a detector pulls the latch to the off state while VCCD is absent. The detector's diode-connected MPS1 and the threshold of MNR keep it from acting until VDD exceeds about two device thresholds, so while VDD ramps up with VCCD absent the latch can settle selected for part of the ramp and join the electrodes through the mux. VCCD should therefore come up first. Such a ramp lies below the 3.0 V of the specification's supply range, so the circuit is left as it is. OUT and OUTB are both taken from one latch node, so that deselect is the fastest edge. bg_select registers the channel address, decodes it one-hot and inserts one clock cycle with every channel off whenever the channel changes. A mask forces every select low while more than one register bit is set, which can only happen before the first reset.
 
 Select logic
 ------------

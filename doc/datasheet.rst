@@ -13,7 +13,7 @@ Instantiate baobab_guard, which contains the four channels and the well junction
 * PAD0 to PAD3 carry the full stress current. The cell brings PAD and VSS out on 40 um metal3 strips at its top and bottom edges. Land on each with at least 7.5 um of metal3, or the same current capacity on another layer, because the 1 A path is sized for that (Clamp cell layout, section Current rule on the 1 A path).
 * VSS is the return of the stress current. Give it a low-impedance path to the package ground. The stress results assume 0.1 Ohm.
 * VDD (3.0 V to 3.6 V) supplies the switches and the level shifters only. With VDD at 0 V the pads draw no more than when powered.
-* VCCD (1.6 V to 1.95 V) supplies the select logic and the input stage of each level shifter. While VCCD is absent, every channel is off, with VDD up or not.
+* VCCD (1.6 V to 1.95 V) supplies the select logic and the input stage of each level shifter. Once VDD is up, every channel is off while VCCD is absent. While VDD ramps up with VCCD absent, the level shifters can come up selected for part of the ramp and join the electrodes through the mux, so bring VCCD up first.
 * SEL0 to SEL3 are VCCD-level inputs, and SELk high selects PADk. Drive them from bg_select. The benches drive each pin from a sky130_fd_sc_hd__buf_2 on VCCD.
 * AOUT is shared by the four channels. Load it with your front end input, about 5 pF. During a stress on the selected pad AOUT swings from -2.2 V to +5.7 V for the length of the pulse (see Stress), and your front end input must tolerate that.
 
@@ -90,7 +90,7 @@ The results below are simulated at three corners: tt (3.3 V, 27 C, VCCD 1.8 V), 
 Results
 -------
 
-The clamp has since been redrawn with an edge-detector gate drive. The rows of the specification on the redrawn clamp, from its own sign-off run, are in the README, together with its pad capacitance (section Pad capacitance below) and its peaks on a resistance extraction. The tables of this section, other than Pad capacitance, are from the earlier clamp with its 8 pF coupling capacitor and were not rerun; the datasheet plots (``make datasheet``) were not redrawn either.
+The clamp has since been redrawn with an edge-detector gate drive. The rows of the specification on the redrawn clamp, from its own sign-off run, are in the README, together with its pad capacitance (section Pad capacitance below) and its peaks on a resistance extraction. The tables of this section, other than Pad capacitance and Release after a pulse, are from the earlier clamp with its 8 pF coupling capacitor and were not rerun; the datasheet plots (``make datasheet``) were not redrawn either.
 
 Each result names the run that made it and the netlist that the run simulated. The runs are these:
 
@@ -276,7 +276,7 @@ The slack rows give the worst of four Liberty corners (ss and ff at 1.60 V and 1
 Trigger
 -------
 
-The clamp stays off across the signal range and conducts 1 mA at 6.7 V at tt in either polarity. The trigger bench ramps the pad through 100 Ohm to +9 V and to -9 V in 1 ms each, with the clamp's well junctions and a deselected switch attached.
+For slow signals the clamp stays off across the signal range, and it conducts 1 mA at 6.7 V at tt in either polarity. The trigger bench ramps the pad through 100 Ohm to +9 V and to -9 V in 1 ms each, with the clamp's well junctions and a deselected switch attached.
 
 .. figure:: plots/trigger_iv.png
 
@@ -292,7 +292,7 @@ Gate swing of MA for 1 V at 10 kHz (mV)         21.2       25.1       17.7
 Gate drive of MA on a 1 V/us edge (mV)          332        393        276
 =============================================== ========== ========== ==========
 
-A signal edge of 1 V/us lifts the gate of MA by a few hundred millivolts, which leaves it well below threshold, so in-range edges never open the clamp.
+A signal edge of 1 V/us lifts the gate of MA by a few hundred millivolts, which leaves it well below threshold. The secondary pair is not as quiet. A fast in-range edge, such as a step of the electrode voltage or a ramp of about 1 V/us, lifts the gate of MC through CcC and opens the secondary, which then draws current from the pad through RS until GC has discharged through RGC, for a few RGC x CcC (500 kOhm x 3.6 pF, 1.8 us). The trigger bench does not measure the gate of MC or this current.
 
 Leakage
 -------
@@ -377,18 +377,20 @@ Every drain-source voltage stays below the 12.6 V junction breakdown of the devi
 Release after a pulse
 ---------------------
 
-After a pulse the gates of the primary pair discharge through their 30 kOhm gate resistors, and the clamp holds the pad below its rest until they have. The release bench stresses the extracted clamp with its well junctions and a deselected switch from a pad resting at 3.6 V, through the 1.5 kOhm of the stress source, which also holds the rest.
+After a pulse the gates of the primary pair discharge through their 30 kOhm gate resistors, but the release is set by the secondary. As the pad recovers towards its rest, its edge lifts the gate of MC through CcC, and the secondary holds MUXIN, and through RS the pad, below the rest for a few RGC x CcC (500 kOhm x 3.6 pF, 1.8 us) after the primary gates have discharged. The release bench stresses the extracted clamp with its well junctions and a deselected switch from a pad resting at 3.6 V, through the 1.5 kOhm of the stress source, which also holds the rest.
 
 .. figure:: plots/release.png
 
-   Pad voltage and gate drive of the primary pair after +1 A and -1 A from a pad resting at 3.6 V (datasheet run, release bench, tt, extracted bg_clamp with the bg_switch schematic).
+   Pad voltage and gate drive of the primary pair after +1 A and -1 A from a pad resting at 3.6 V (datasheet run, release bench, tt, the earlier extracted bg_clamp with its 8 pF CcA and no edge detector, with the bg_switch schematic). The plot was not redrawn for the present clamp, which releases more slowly (table below).
 
 ========================================================== ========
-Figure (datasheet run, tt)                                 Result
+Figure (release bench, tt, present clamp)                  Result
 ========================================================== ========
-Time from the end of a +1 A pulse to within 0.1 V of rest  1.79 us
-Time from the end of a -1 A pulse to within 0.1 V of rest  1.06 us
+Time from the end of a +1 A pulse to within 0.1 V of rest  4.05 us
+Time from the end of a -1 A pulse to within 0.1 V of rest  4.96 us
 ========================================================== ========
+
+These come from ``signoff sim signoff/baobab_guard.toml release --corner tt`` on the commit "Put the comment of rc_stress back above its own target", with the extracted clamp (capacitance only). ss_cold and ff_hot were not rerun on the present clamp. The earlier clamp released in 1.79 us and 1.06 us in the same bench.
 
 A source of higher impedance, such as a 10 kOhm electrode alone, was not simulated.
 

@@ -431,3 +431,9 @@ A review of the landed clamp found that its peaks rested on two flattering paras
      - The plan is corrected. The drivers are in the oxide scan (MDA to MDD), which judges them against 7.5 V.
      - stress bench (oxide_peak_v)
      - Reviewer's reduced deck
+   * - D1
+     - moderate
+     - Documents claimed quiet in-range edges, the earlier clamp's release, and every channel off without VCCD during a VDD ramp.
+     - Documents corrected, circuit unchanged.
+     - release bench
+     - 4.05 us (+1 A), 4.96 us (-1 A), tt, extracted

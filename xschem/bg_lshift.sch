@@ -188,7 +188,7 @@ C {devices/capa.sym} 600 100 0 0 {name=CA value=2f}
 T {wire load, estimated} 580 200 0 0 0.2 0.2 {}
 C {devices/capa.sym} 800 100 0 0 {name=CB value=2f}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 860 40 0 0 {name=MNR W=1 L=0.5 nf=1 model=nfet_g5v0d10v5 spiceprefix=X}
-T {forces B low while VCCD is absent} 820 200 0 0 0.2 0.2 {}
+T {forces B low while VCCD is absent, once VDD is up} 820 200 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 820 40 0 0 {name=l6 sig_type=std_logic lab=DET}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 980 -160 0 0 {name=MPOB W=2 L=0.5 nf=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 980 40 0 0 {name=MNOB W=1 L=0.5 nf=1 model=nfet_g5v0d10v5 spiceprefix=X}
@@ -203,7 +203,7 @@ C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1380 -160 0 0 {name=MPS1 W=0.42 L=20 nf=1 mo
 T {diode drop, keeps MPS2 in weak inversion
 with VCCD up, long for a few nA} 1460 -180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1380 -40 0 0 {name=MPS2 W=0.42 L=20 nf=1 model=pfet_g5v0d10v5 spiceprefix=X}
-T {raises DET when VCCD is absent} 1460 -60 0 0 0.2 0.2 {}
+T {raises DET when VCCD is absent, once VDD is up} 1460 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1380 80 0 0 {name=MNS W=1 L=0.5 nf=1 model=nfet_g5v0d10v5 spiceprefix=X}
 T {holds DET low while VCCD is up} 1460 70 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1340 -100 0 0 {name=l7 sig_type=std_logic lab=S1}

@@ -62,14 +62,14 @@ The drawn clamp cell is 521.3 um by 210.6 um ([doc/layout.rst](doc/layout.rst)):
 |---|---|---|---|
 | bg_clamp | xschem, [xschem/bg_clamp.sch](xschem/bg_clamp.sch), and layout, [layout/bg_clamp.tcl](layout/bg_clamp.tcl) | PAD MUXIN VSS X Y WS SA SB | Primary pair MA/MB (72 x 50 um each, L 1 um), two-stage triggers, edge detector RE/CE/KE with drivers MDA to MDD and gate guards, CcA to CcD, gate resistors, bleeds, RS, secondary pair MC/MD |
 | bg_switch | xschem, [xschem/bg_switch.sch](xschem/bg_switch.sch) | MUXIN AOUT EN ENB VDD VSS | Transmission gate (PMOS 80 um, NMOS 60 um at L 0.8 um), well and gate-rail selectors, gate drivers |
-| bg_lshift | xschem, [xschem/bg_lshift.sch](xschem/bg_lshift.sch) | IN OUT OUTB VCCD VDD VSS | VCCD to VDD level shifter, off while VCCD is absent |
+| bg_lshift | xschem, [xschem/bg_lshift.sch](xschem/bg_lshift.sch) | IN OUT OUTB VCCD VDD VSS | VCCD to VDD level shifter, off while VCCD is absent once VDD is up |
 | bg_wells | SPICE, [spice/bg_wells.spice](spice/bg_wells.spice) | X Y WS SA SB VSS | Well junctions of bg_clamp, X and Y behind the spreading resistance of their deep n-wells |
 | bg_channel | SPICE, [spice/bg_channel.spice](spice/bg_channel.spice) | PAD AOUT SEL VCCD VDD VSS | One electrode channel |
 | baobab_guard | SPICE, [spice/baobab_guard.spice](spice/baobab_guard.spice) | PAD0..PAD3 AOUT SEL0..SEL3 VCCD VDD VSS | Four channels on one AOUT |
 | bg_select | SystemVerilog, [rtl/bg_select.sv](rtl/bg_select.sv) | clk rst_n en ch[1:0] sel[3:0] | Registered one-hot select with one all-off cycle between channels |
 | bg_clamp_va | Verilog-A, [model/bg_clamp_va.va](model/bg_clamp_va.va) | PAD MUXIN VSS X | Model of bg_clamp, fitted at each corner by the model bench from kit devices and the extracted cell |
 
-SEL0 to SEL3 are VCCD-level inputs, and sel[k] high selects PADk. The select logic breaks before it makes, so two electrodes are never joined through the mux, and a select register state with more than one bit set (possible only before the first reset) turns every channel off.
+SEL0 to SEL3 are VCCD-level inputs, and sel[k] high selects PADk. The select logic breaks before it makes, so a change of channel never joins two electrodes through the mux, and a select register state with more than one bit set (possible only before the first reset) turns every channel off.
 
 The plan of the design is in [doc/architecture.rst](doc/architecture.rst), the review findings and the runs that cover them in [doc/design_review.rst](doc/design_review.rst), and the failures met during the design in [doc/design_notes.rst](doc/design_notes.rst).
 
