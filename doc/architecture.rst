@@ -50,7 +50,7 @@ The pulse trigger is an edge detector on WS that drives all four gates. WS is al
 
 A small MIM CcA of 2.5 pF (35 x 35 um) from PAD to GA, and its mirror CcB from VSS to GB, stay beside the drivers. On the rising edge GA follows the pad through CcA before MDA has lifted it, which keeps the gate-drain voltage of MA low, and the mirror keeps the two sides of the cell alike. The secondary keeps its 3.6 pF pair, CcC from MUXIN to GC and CcD from VSS to GD, beside MDC and MDD. Without them a negative pulse from a pad resting at 3.6 V took MUXIN of the selected channel to -5.7 V and the gate-source of the switch's well selector MWD1 to 9.0 V (stress bench, tt, schematic), because the drivers then start from a WS that has to discharge first. CcD holds GD near VSS while Y falls, as CcB does for GB. CcC sees only the small gate of MC in series, so it adds little capacitance to the pad. It does open the secondary on a fast in-range edge, such as a step of the electrode voltage or a ramp of about 1 V/us: CcC lifts GC above Y, and MC then conducts from MUXIN into Y and out through the body diode of MD, drawing current from the pad through RS until GC has discharged through RGC, for a few RGC x CcC (500 kOhm x 3.6 pF, 1.8 us). The same coupling sets the release after a pulse, because the pad's recovery edge opens the secondary after the primary gates have discharged. Taking CcA from 8 pF to 2.5 pF is the main saving on the pad. A 10 kHz tone of 1 V amplitude moves GA by about 7 mV (trigger bench, tt).
 
-Under a positive stress MA conducts from PAD to X, and MB, with its gate driven from WS, returns the current from X to VSS through its channel. Under a negative stress the drivers lift both gates above X in the same way, and MA and MB conduct in the other direction. The return therefore crosses no p-well in either polarity. In the earlier arrangement the positive return crossed the p-well from the tap columns to the drains of MB through MB's body diode, and Magic's resistance extraction showed that path adding 1.3 V to 1.6 V at 1 A DC (design notes, Peaks on a resistance extraction of the clamp). Three other fixes were weighed. More tap columns quarter the drop for each halving of their pitch, and the layout now has twice as many, but the drop under the gate of MB remains. Butted p+ in the X source stripes still leaves about 1.2 Ohm of p-well under the 3600 um of MB, about 1 V at 1 A, and grows the row by a third. A MIM from PAD to GB would need about 8 pF more on the pad. The edge detector instead removes pad capacitance, and on the schematic it lowered the clamp's own peaks at 1 A from 7.55 V and 7.80 V to 5.90 V from a pad at 0 V, and from 9.21 V to 7.90 V from a pad at 3.6 V (clamp_stress pulse, tt). On Magic's resistance extraction, however, the gate of MB rises about 2 ns late through its gate network, and the cell alone still peaks at 10.0 V to 10.6 V (make rc_clamp), which is open. Its costs are a larger gate drive for an in-range edge faster than about 1 V/us, on the primary and, through CcC, on the secondary, which such an edge opens (the trigger bench prints the gate drive of MA on a 1 V/us and a 10 V/us edge, and nothing of the secondary) and the gate-source voltage of the primary at 2 A, where the guards hold GA - X and GB - X near 5.8 V at tt and 6.3 V at ff_hot.
+Under a positive stress MA conducts from PAD to X, and MB, with its gate driven from WS, returns the current from X to VSS through its channel. Under a negative stress the drivers lift both gates above X in the same way, and MA and MB conduct in the other direction. The return therefore crosses no p-well in either polarity. In the earlier arrangement the positive return crossed the p-well from the tap columns to the drains of MB through MB's body diode, and Magic's resistance extraction showed that path adding 1.3 V to 1.6 V at 1 A DC (design notes, Peaks on a resistance extraction of the clamp). Three other fixes were weighed. More tap columns quarter the drop for each halving of their pitch, and the layout now has twice as many, but the drop under the gate of MB remains. Butted p+ in the X source stripes still leaves about 1.2 Ohm of p-well under the 3600 um of MB, about 1 V at 1 A, and grows the row by a third. A MIM from PAD to GB would need about 8 pF more on the pad. The edge detector instead removes pad capacitance, and on the schematic it lowered the clamp's own peaks at 1 A from 7.55 V and 7.80 V to 5.90 V from a pad at 0 V, and from 9.21 V to 7.90 V from a pad at 3.6 V (clamp_stress pulse, tt). On Magic's resistance extraction, however, the gate of MB rises about 2 ns late through its gate network, and the cell alone still peaks at 10.0 V to 10.6 V (make rc_clamp), which is open. Its costs are a larger gate drive for an in-range edge faster than about 1 V/us, on the primary and, through CcC, on the secondary (the trigger bench prints the gate drive of MA on a 1 V/us and a 10 V/us edge, and nothing of the secondary) and the gate-source voltage of the primary at 2 A, where the guards hold GA - X and GB - X near 5.8 V at tt and 6.3 V at ff_hot.
 
 The p-well and deep n-well junctions (X, Y, SA and SB to their deep n-wells, WS to the substrate) are not part of bg_clamp, because the drawn cell's extraction does not carry them. bg_wells in the channel level holds them. The junctions of X and Y conduct forward under a positive stress, so each sits behind the spreading resistance of its deep n-well to the ring that straps it to VSS on all four sides, 45 Ohm for X and 40 Ohm for Y, worked out in spice/bg_wells.spice. That holds each to a few milliamperes.
 

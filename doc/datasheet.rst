@@ -377,11 +377,11 @@ Every drain-source voltage stays below the 12.6 V junction breakdown of the devi
 Release after a pulse
 ---------------------
 
-After a pulse the gates of the primary pair discharge through their 30 kOhm gate resistors, but the release is set by the secondary. As the pad recovers towards its rest, its edge lifts the gate of MC through CcC, and the secondary holds MUXIN, and through RS the pad, below the rest for a few RGC x CcC (500 kOhm x 3.6 pF, 1.8 us) after the primary gates have discharged. The release bench stresses the extracted clamp with its well junctions and a deselected switch from a pad resting at 3.6 V, through the 1.5 kOhm of the stress source, which also holds the rest.
+After a pulse the gates of the primary pair discharge through their 30 kOhm gate resistors, but the release is set by the secondary. The pad's recovery towards its rest is a fast edge, which opens the secondary through CcC as in section Trigger, and the secondary holds MUXIN, and through RS the pad, below the rest for a few RGC x CcC after the primary gates have discharged. The release bench stresses the extracted clamp with its well junctions and a deselected switch from a pad resting at 3.6 V, through the 1.5 kOhm of the stress source, which also holds the rest.
 
 .. figure:: plots/release.png
 
-   Pad voltage and gate drive of the primary pair after +1 A and -1 A from a pad resting at 3.6 V (datasheet run, release bench, tt, the earlier extracted bg_clamp with its 8 pF CcA and no edge detector, with the bg_switch schematic). The plot was not redrawn for the present clamp, which releases more slowly (table below).
+   Pad voltage and gate drive of the primary pair after +1 A and -1 A from a pad resting at 3.6 V (datasheet run, release bench, tt, the earlier extracted bg_clamp with its 8 pF CcA and no edge detector, with the bg_switch schematic). The present clamp releases more slowly (table below).
 
 ========================================================== ========
 Figure (release bench, tt, present clamp)                  Result
